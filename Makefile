@@ -1,0 +1,33 @@
+# wta8 build and test targets
+
+BUILD   := build
+COSIM   := $(BUILD)/cosim/wta8_ctrl.vvp
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER  ?= tt
+
+.PHONY: all cosim lint demo test sim clean
+
+all: cosim
+
+cosim: $(COSIM)
+
+$(COSIM): rtl/wta8_ctrl.sv benches/cosim/wta8_ctrl_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -s wta8_ctrl_cosim -o $@ $^
+
+lint:
+	verilator --lint-only -Wall -Wno-DECLFILENAME rtl/wta8_ctrl.sv
+
+# pattern through the whole circuit at one corner
+demo: cosim
+	tclsh scripts/demo.tcl $(CORNER)
+
+# one bench at one corner, while working: make sim BENCH=rotation CORNER=slow
+sim: cosim
+	signoff sim signoff/wta8.toml $(BENCH) --corner $(CORNER)
+
+test: cosim lint
+	tclsh scripts/signoff_all.tcl $(CONFIGS)
+
+clean:
+	rm -rf $(BUILD)

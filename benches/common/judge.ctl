@@ -1,0 +1,141 @@
+* Window judge, sourced inside .control after tran and linearize. The deck sets period, nwin, expect[w] (winning channel
+* of window w, or -1 for none) and runner[w] (runner-up channel, or -1).
+let step = time[1] - time[0]
+let vhalf = v(vdd_core)[0] / 2
+let total = length(time)
+
+* trip point from the probe
+let probe_low = v(xprobe.out) lt vhalf
+let i_trip = floor(mean(probe_low) * total)
+let vtrip = v(ramp)[i_trip]
+
+* per-window figures
+let errors = 0
+let win_errors = 0
+let ctrl_errors = 0
+let time_ns = 0
+let dead_ns = 0
+let margin_mv = 9999
+let fg_min_v = 9
+let x_min_v = 9
+let w = 0
+while w lt nwin
+  let t_start = period/2 + w*period
+  let t_end = t_start + period/2
+  let i_start = floor(t_start/step)
+  let i_end = floor(t_end/step)
+  let i_settle = floor((t_start + 20n)/step)
+  let i_sample = floor((t_end - 2n)/step)
+  let i_result = floor((t_end + 30n)/step)
+  let want = expect[w]
+  let rival = runner[w]
+
+* one-hot at the end of the window
+  let bad_bits = 0
+  let winner = -1
+  foreach k 0 1 2 3 4 5 6 7
+    let level = v(win$k)
+    let bit = level[i_sample] gt vhalf
+    let bad_bits = bad_bits + (bit ne (want eq $k))
+    if bit gt 0
+      let winner = $k
+    end
+  end
+
+* controller at the end of the window
+  let valid_seen = v(valid)
+  let idx2 = v(index2)
+  let idx1 = v(index1)
+  let idx0 = v(index0)
+  let valid_bit = valid_seen[i_sample] gt vhalf
+  let index_seen = 4*(idx2[i_sample] gt vhalf) + 2*(idx1[i_sample] gt vhalf) + (idx0[i_sample] gt vhalf)
+  let want_valid = want ge 0
+  let want_index = want * want_valid
+  let bad_ctrl = (valid_bit ne want_valid) + (index_seen ne want_index)
+
+* frame results after the falling edge
+  let rvalid_seen = v(rvalid)
+  let ridx2 = v(rindex2)
+  let ridx1 = v(rindex1)
+  let ridx0 = v(rindex0)
+  let none_seen = v(none)
+  let multi_seen = v(multi)
+  let rindex_seen = 4*(ridx2[i_result] gt vhalf) + 2*(ridx1[i_result] gt vhalf) + (ridx0[i_result] gt vhalf)
+  let bad_ctrl = bad_ctrl + ((rvalid_seen[i_result] gt vhalf) ne want_valid) + (rindex_seen ne want_index)
+  let bad_ctrl = bad_ctrl + ((none_seen[i_result] gt vhalf) ne (want lt 0)) + (multi_seen[i_result] gt vhalf)
+
+  let win_errors = win_errors + (bad_bits gt 0)
+  let ctrl_errors = ctrl_errors + (bad_ctrl gt 0)
+  let errors = errors + ((bad_bits + bad_ctrl) gt 0)
+
+* decision time, dead time and the winner's lowest levels
+  if want ge 0
+    let window_valid = valid_seen[i_start,i_end]
+    let n_wait = mean(window_valid lt vhalf) * length(window_valid)
+    let t_decide = n_wait * step * 1e9
+    if t_decide gt time_ns
+      let time_ns = t_decide
+    end
+    let k = 0
+    foreach net xdut.xch0.xqfg.fg xdut.xch1.xqfg.fg xdut.xch2.xqfg.fg xdut.xch3.xqfg.fg xdut.xch4.xqfg.fg xdut.xch5.xqfg.fg xdut.xch6.xqfg.fg xdut.xch7.xqfg.fg
+      if k eq want
+        let fg_level = v($net)
+      end
+      let k = k + 1
+    end
+    let k = 0
+    foreach net xdut.xch0.x xdut.xch1.x xdut.xch2.x xdut.xch3.x xdut.xch4.x xdut.xch5.x xdut.xch6.x xdut.xch7.x
+      if k eq want
+        let x_level = v($net)
+      end
+      let k = k + 1
+    end
+    let fg_window = fg_level[i_start,i_end]
+    let x_window = x_level[i_start,i_end]
+    let n_above = mean(fg_window gt vtrip) * length(fg_window)
+    let steer_window = v(xdut.steer_b)[i_settle,i_end]
+    let n_steered = mean(steer_window lt vhalf) * length(steer_window)
+    let t_dead = (t_end - n_steered*step - (t_start + n_above*step)) * 1e9
+    if n_above ge length(fg_window) - 1
+      let t_dead = 999
+    end
+    if t_dead gt dead_ns
+      let dead_ns = t_dead
+    end
+    if vecmin(fg_window) lt fg_min_v
+      let fg_min_v = vecmin(fg_window)
+    end
+    if vecmin(x_window) lt x_min_v
+      let x_min_v = vecmin(x_window)
+    end
+  end
+  if rival ge 0
+    let k = 0
+    foreach net xdut.xch0.xqfg.fg xdut.xch1.xqfg.fg xdut.xch2.xqfg.fg xdut.xch3.xqfg.fg xdut.xch4.xqfg.fg xdut.xch5.xqfg.fg xdut.xch6.xqfg.fg xdut.xch7.xqfg.fg
+      if k eq rival
+        let rival_level = v($net)
+      end
+      let k = k + 1
+    end
+    let rival_window = rival_level[i_start,i_end]
+    let rival_margin = (vecmin(rival_window) - vtrip) * 1e3
+    if rival_margin lt margin_mv
+      let margin_mv = rival_margin
+    end
+  end
+  let w = w + 1
+end
+
+let vtrip_v = vtrip
+let index = index_seen
+echo "winner = $&winner"
+echo "index = $&index"
+echo "time_ns = $&time_ns"
+echo "errors = $&errors"
+echo "win_errors = $&win_errors"
+echo "ctrl_errors = $&ctrl_errors"
+echo "vtrip_v = $&vtrip_v"
+echo "dead_ns = $&dead_ns"
+echo "margin_mv = $&margin_mv"
+echo "fg_min_v = $&fg_min_v"
+echo "x_min_v = $&x_min_v"

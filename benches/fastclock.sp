@@ -1,0 +1,33 @@
+* fastclock: the pattern with a 2 MHz clock
+.param period=0.5u tstop=1.6u
+.include $ROOT/cells/wta8_channel.spice
+.include $ROOT/cells/wta8_core.spice
+.include $ROOT/benches/common/harness.spice
+.option num_threads=1
+
+Iin0 0 iin0 0
+Iin1 0 iin1 1.05u
+Iin2 0 iin2 1.00u
+Iin3 0 iin3 1.32u
+Iin4 0 iin4 1.20u
+Iin5 0 iin5 1.45u
+Iin6 0 iin6 0
+Iin7 0 iin7 0
+
+.control
+set num_threads=1
+tran 0.5n 1.6u
+linearize
+let period = 0.5u
+let nwin = 3
+let expect = vector(3)
+let runner = vector(3)
+let expect[0] = 5
+let expect[1] = 5
+let runner[0] = 3
+let runner[1] = 3
+let expect[2] = 5
+let runner[2] = 3
+.include $ROOT/benches/common/judge.ctl
+.endc
+.end

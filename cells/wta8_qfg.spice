@@ -1,0 +1,56 @@
+* wta8_qfg: quasi-floating-gate integrating inverter with capacitive latch
+.subckt wta8_qfg x fb lift rst rst_b vpre vdd vss
+
+* coupling capacitors, one 20 fF MIM unit
+* 60 units: C1 about 1.2 pF, x to fg
+XC1 x fg sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=60 mult=60
+* 13 units: C3 sets C_eff near 0.40 pF with the gate load
+XC3 fg vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=13 mult=13
+* 4 units: C2 latch kick under 0.45 V at fast
+XC2 fb fg sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=4 mult=4
+* 1 unit: lift step of tens of mV
+XCL lift fg sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=1 mult=1
+
+* trip inverter
+* W/L 2 puts trip near 0.6 V, short L keeps triode Miller on out near 3 fF
+XMN out fg vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* two L=10 in series: 0.3 to 0.8 uA pull-up over corners, no bias branch
+XMP1 out vss pullup vdd sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* upper half of the pull-up stack
+XMP2 pullup vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* chain to fb
+* The first stage is current-starved, so it switches low (near 0.6 V at tt)
+* and never draws more than the starve current.
+* minimum nfet, light load on out
+XN1 out_b out vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum pfet, light load on out
+XP1 out_b out starve vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* long: starve current about 1.4 uA at tt
+XPS starve vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* small second stage, only its rising edge is timed
+XN2 out_buf out_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 3x pfet: fast rise into the last stage
+XP2 out_buf out_b vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
+* pulls C2 and its 5 fF loads down in about 100 ps
+XN3 fb out_buf vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* fb rises only at reset
+XP3 fb out_buf vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* resets
+* The fg reset pfet sits in its own well tied to vpre. With the well at vdd,
+* body effect leaves it in weak inversion at ss, -40 C and vpre 1.0 V, and fg
+* stalls about 0.1 V below vpre after 400 ns.
+* W=4: 1.6 pF to within 1 mV of vpre in 400 ns at ss cold
+XRP fg rst_b vpre vpre sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* fg reset nfet: carries the low side at fast
+XRN fg rst vpre vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* x reset pfet: x back to vdd within a few ns
+XRX x rst_b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* The pseudo-resistor keeps its gate at vpre, so it stays off while fg ramps
+* down and only leaks fg back toward vpre over microseconds.
+* minimum size, leakage only
+XPR fg vpre vpre vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+.ends wta8_qfg
