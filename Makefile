@@ -5,7 +5,7 @@ COSIM   := $(BUILD)/cosim/wta8_ctrl.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: all cosim lint demo test sim clean
+.PHONY: all cosim lint demo test test-judge sim clean
 
 all: cosim
 
@@ -26,7 +26,11 @@ demo: cosim
 sim: cosim
 	signoff sim signoff/wta8.toml $(BENCH) --corner $(CORNER)
 
-test: cosim lint
+# the window judge against waveforms with known answers
+test-judge:
+	tclsh tests/judge.tcl
+
+test: cosim lint test-judge
 	tclsh scripts/signoff_all.tcl $(CONFIGS)
 
 clean:

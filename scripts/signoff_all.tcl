@@ -1,10 +1,13 @@
-# Runs signoff whole on each configuration and prints the pending list; fails if any run fails.
-set status 0
+# Runs signoff whole on each configuration and prints the pending list; fails if any run fails or none ran.
+set passed 0
+set failed 0
 foreach config $argv {
     puts "== signoff run $config"
     if {[catch {exec signoff run $config >@ stdout 2>@ stderr} message]} {
         puts stderr "signoff run $config: $message"
-        set status 1
+        incr failed
+    } else {
+        incr passed
     }
 }
 if {[file exists signoff/pending]} {
@@ -13,4 +16,5 @@ if {[file exists signoff/pending]} {
     puts [read $handle]
     close $handle
 }
-exit $status
+puts "signoff: $passed passed, $failed failed"
+exit [expr {$failed > 0 || $passed == 0}]

@@ -78,8 +78,8 @@ the QFG block bench at slow with vpre 1.0 V, where fg resets from 0.3 V away to 
 | wta8_core | cells/wta8_core.spice | eight channels, the NAND and the strobe, with wire loads |
 | wta8_ctrl | rtl/wta8_ctrl.sv | controller, synthesisable SystemVerilog |
 
-Block figures come from the block decks under `benches/blocks/`, which `signoff run` also runs at every
-corner. At tt the QFG cell regenerates in 12.7 ns from the fg crossing to fb, its kick on fg is 0.31 V
+Block figures come from the block decks under `benches/blocks/`, run one corner at a time with
+`make sim BENCH=qfg CORNER=tt` (no row reads them, so `signoff run` leaves them out). At tt the QFG cell regenerates in 12.7 ns from the fg crossing to fb, its kick on fg is 0.31 V
 and its lift step is 91 mV. The NAND takes 0.50 ns from fb to steer_b and the strobe 4.3 ns from win to
 decided.
 
@@ -117,7 +117,9 @@ make demo      # the pattern through the whole circuit at tt: winner, index and 
 make test      # signoff run, whole, on each configuration in signoff/
 ```
 
-`make sim BENCH=rotation CORNER=slow` runs one deck at one corner while working. The tests need the
+`make sim BENCH=rotation CORNER=slow` runs one deck at one corner while working. `make test` first runs
+`tests/judge.tcl`, which feeds the window judge of the decks (`benches/common/judge.ctl`) with waveform
+stand-ins of known answer, in both window orders, with a wrong expectation and with a missing net. The tests need the
 project's sign-off command `signoff`, which supplies the kit's models, corners and mismatch seeds to the
 decks. Only SIGNOFF PASS, its last line, is signed off. While rows stand in `signoff/pending` the run
 ends SIGNOFF OPEN. `make test` also needs ngspice 45 with its Icarus co-simulation library, Icarus
