@@ -49,6 +49,6 @@ let expect[0] = 5
 let expect[1] = 2
 let runner[0] = 3
 let runner[1] = 6
-.include ../../../benches/common/judge.ctl
+.include ../../benches/common/judge.ctl
 .endc
 .end

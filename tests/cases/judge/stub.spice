@@ -1,4 +1,5 @@
 * Waveform stand-ins for the judge tests: the nets the judge reads, with known crossings
+* The decks are run from build/judge, where tests/judge.tcl copies them.
 * Window 0 runs from 0.5 to 1.0 us and window 1 from 1.5 to 2.0 us. In each window a channel's fg falls
 * from 1.2 V to a at time c, then to b 10 ns later, and returns at the window's end; x falls to xm.
 .subckt qfg_stub a1=1.2 b1=1.2 c1=0.7u a2=1.2 b2=1.2 c2=1.7u

@@ -49,6 +49,6 @@ let expect[0] = 2
 let expect[1] = 5
 let runner[0] = 6
 let runner[1] = 3
-.include ../../../benches/common/judge.ctl
+.include ../../benches/common/judge.ctl
 .endc
 .end

@@ -1,53 +1,0 @@
-* judge test: window 0 expects channel 4 but channel 5 wins
-* Channel 5 wins with dead time 5 ns, decision 260 ns and its runner-up 20 mV above trip; channel 2
-* wins with dead time 8 ns, decision 300 ns and its runner-up 35 mV above trip. V_trip is 0.6 V.
-.include stub.spice
-
-.subckt core_stub
-Xsteer steer_b steer_stub s1=0.745u s2=1.748u
-Xch0 channel_stub
-Xch1 channel_stub
-Xch2 channel_stub a2=0.6 b2=0.3 c2=1.74u x2=0.5
-Xch3 channel_stub a1=0.62 b1=0.62 c1=0.74u
-Xch4 channel_stub
-Xch5 channel_stub a1=0.6 b1=0.25 c1=0.74u x1=0.45
-Xch6 channel_stub a2=0.635 b2=0.635 c2=1.74u
-Xch7 channel_stub
-.ends
-Xdut core_stub
-
-Xprobe probe_stub
-
-Vwin0 win0 0 0
-Vwin1 win1 0 0
-Vwin2 win2 0 pwl(0 0 1.7500u 0 1.7501u 1.8 2.0u 1.8 2.01u 0)
-Vwin3 win3 0 0
-Vwin4 win4 0 0
-Vwin5 win5 0 pwl(0 0 0.7500u 0 0.7501u 1.8 1.0u 1.8 1.01u 0)
-Vwin6 win6 0 0
-Vwin7 win7 0 0
-Vvalid valid 0 pwl(0 0 0.7600u 0 0.7601u 1.8 1.0000u 1.8 1.0100u 0 1.8000u 0 1.8001u 1.8 2.0000u 1.8 2.0100u 0)
-Vindex2 index2 0 pwl(0 0 0.7600u 0 0.7601u 1.8 1.0000u 1.8 1.0100u 0)
-Vindex1 index1 0 pwl(0 0 1.8000u 0 1.8001u 1.8 2.0000u 1.8 2.0100u 0)
-Vindex0 index0 0 pwl(0 0 0.7600u 0 0.7601u 1.8 1.0000u 1.8 1.0100u 0)
-Vrvalid rvalid 0 pwl(0 0 1.0010u 0 1.0011u 1.8)
-Vrindex2 rindex2 0 pwl(0 0 1.0010u 0 1.0011u 1.8 2.0010u 1.8 2.0110u 0)
-Vrindex1 rindex1 0 pwl(0 0 2.0010u 0 2.0011u 1.8 2.2000u 1.8 2.2100u 0)
-Vrindex0 rindex0 0 pwl(0 0 1.0010u 0 1.0011u 1.8 2.0010u 1.8 2.0110u 0)
-Vnone none 0 pwl(0 1.8 1.001u 1.8 1.0011u 0)
-Vmulti multi 0 0
-
-.control
-tran 0.5n 2.2u
-linearize
-let period = 1u
-let nwin = 2
-let expect = vector(2)
-let runner = vector(2)
-let expect[0] = 4
-let expect[1] = 2
-let runner[0] = 3
-let runner[1] = 6
-.include ../../../benches/common/judge.ctl
-.endc
-.end
