@@ -33,7 +33,7 @@ foreach net win0 win1 win2 win3 win4 win5 win6 win7 decided
   let trips = trips + (vecmax(level[i_first,i_last]) gt vhalf)
 end
 let fg_floor = 9
-foreach net xdut.xch0.xqfg.fg xdut.xch1.xqfg.fg xdut.xch2.xqfg.fg xdut.xch3.xqfg.fg xdut.xch4.xqfg.fg xdut.xch5.xqfg.fg xdut.xch6.xqfg.fg xdut.xch7.xqfg.fg
+foreach net xdut.xch0.fg xdut.xch1.fg xdut.xch2.fg xdut.xch3.fg xdut.xch4.fg xdut.xch5.fg xdut.xch6.fg xdut.xch7.fg
   let level = v($net)
   if vecmin(level[i_first,i_last]) lt fg_floor
     let fg_floor = vecmin(level[i_first,i_last])

@@ -1,11 +1,12 @@
 * wta8_qfg: quasi-floating-gate integrating inverter with capacitive latch
-.subckt wta8_qfg x fb lift rst rst_b vpre vdd vss
+.subckt wta8_qfg x fg fb lift rst rst_b vpre vdd vss
 
 * coupling capacitors, one 20 fF MIM unit
 * 60 units: C1 about 1.2 pF, x to fg
 XC1 x fg sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=60 mult=60
 * 13 units: C3 sets C_eff near 0.40 pF with the gate load
-XC3 fg vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=13 mult=13
+* fg on the bottom plate, shared with C1, C2 and C_lift
+XC3 vss fg sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=13 mult=13
 * 4 units: C2 latch kick under 0.45 V at fast
 XC2 fb fg sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=4 mult=4
 * 1 unit: lift step of tens of mV

@@ -14,14 +14,14 @@ Xrstb ctl 0 0 vdd vdd rst_b sky130_fd_sc_hd__inv_2
 Xrst rst_b 0 0 vdd vdd rst sky130_fd_sc_hd__inv_2
 
 * channels 5% apart
-XA xa fba lift rst rst_b vpre vdda 0 wta8_qfg
-XB xb fbb lift rst rst_b vpre vdd 0 wta8_qfg
+XA xa fga fba lift rst rst_b vpre vdda 0 wta8_qfg
+XB xb fgb fbb lift rst rst_b vpre vdd 0 wta8_qfg
 
 * idle channels for the reset test
 * Their gates start 0.3 V above and below vpre, and rst is high from t = 0.
-XC xc fbc lift rst rst_b vpre vdd 0 wta8_qfg
-XD xd fbd lift rst rst_b vpre vdd 0 wta8_qfg
-.ic v(xc.fg)={vpre+0.3} v(xd.fg)={vpre-0.3}
+XC xc fgc fbc lift rst rst_b vpre vdd 0 wta8_qfg
+XD xd fgd fbd lift rst rst_b vpre vdd 0 wta8_qfg
+.ic v(fgc)={vpre+0.3} v(fgd)={vpre-0.3}
 
 * mirror and steering drains on x
 Cxa xa 0 10f
@@ -68,7 +68,7 @@ set vtrip = "$&vtrip_v"
 set itrip_text = "$&itrip_ua"
 
 * decision
-save v(vdd) v(vpre) v(vpre_src) v(rst) v(lift) v(xa.fg) v(xa) v(fba) v(xb.fg) v(fbb) v(xc.fg) v(xd.fg)
+save v(vdd) v(vpre) v(vpre_src) v(rst) v(lift) v(fga) v(xa) v(fba) v(fgb) v(fbb) v(fgc) v(fgd)
 tran 50p 900n 0 0.2n
 let vtrip_v = $vtrip
 let itrip_ua = $itrip_text
@@ -78,13 +78,13 @@ let vlow = 0.1*v(vdd)[0]
 let vedge_low = 0.05*v(vdd)[0]
 let vedge_high = 0.95*v(vdd)[0]
 
-meas tran fg_c0 find v(xc.fg) at=0
-meas tran fg_d0 find v(xd.fg) at=0
+meas tran fg_c0 find v(fgc) at=0
+meas tran fg_d0 find v(fgd) at=0
 meas tran vpre0 find v(vpre_src) at=0
 let reset_above_mv = 1000*(fg_c0-vpre0)
 let reset_below_mv = 1000*(fg_d0-vpre0)
-let reset_err_c = abs(v(xc.fg)-v(vpre))
-let reset_err_d = abs(v(xd.fg)-v(vpre))
+let reset_err_c = abs(v(fgc)-v(vpre))
+let reset_err_d = abs(v(fgd)-v(vpre))
 meas tran err_c find reset_err_c at=399n
 meas tran err_d find reset_err_d at=399n
 let reset_err_mv = 1000*max(err_c, err_d)
@@ -94,35 +94,35 @@ let t_start = -1
 let t_cross = -1
 let t_fb = -1
 meas tran t_start when v(rst)=$&vhalf fall=1
-meas tran t_cross when v(xa.fg)=$vtrip fall=1
+meas tran t_cross when v(fga)=$vtrip fall=1
 meas tran t_fb when v(fba)=$&vhalf fall=1
 let tcross_ns = 1e9*(t_cross-t_start)
 let tregen_ns = 1e9*(t_fb-t_cross)
 
 * ramp slope gives C_eff for the model
-meas tran fg_early find v(xa.fg) at=420n
-meas tran fg_late find v(xa.fg) at=500n
+meas tran fg_early find v(fga) at=420n
+meas tran fg_late find v(fga) at=500n
 let ceff_pf = 1e12*1.00e-6*80e-9/(fg_early-fg_late)
 
 * kick and lowest levels of the winner
-meas tran fg_before find v(xa.fg) when v(fba)=$&vhigh fall=1
-meas tran fg_after find v(xa.fg) when v(fba)=$&vlow fall=1
+meas tran fg_before find v(fga) when v(fba)=$&vhigh fall=1
+meas tran fg_after find v(fga) when v(fba)=$&vlow fall=1
 let kick_v = fg_before-fg_after
-meas tran fg_min_v min v(xa.fg) from=400n to=900n
+meas tran fg_min_v min v(fga) from=400n to=900n
 meas tran x_min_v min v(xa) from=400n to=900n
 
 * lift step on an idle channel
-meas tran fg_lift0 find v(xc.fg) when v(lift)=$&vedge_low rise=1
-meas tran fg_lift1 find v(xc.fg) when v(lift)=$&vedge_high rise=1
+meas tran fg_lift0 find v(fgc) when v(lift)=$&vedge_low rise=1
+meas tran fg_lift1 find v(fgc) when v(lift)=$&vedge_high rise=1
 let lift_step_mv = 1000*(fg_lift1-fg_lift0)
 
 * runner-up
-meas tran fgb_min min v(xb.fg) from=400n to=900n
+meas tran fgb_min min v(fgb) from=400n to=900n
 let margin_b_mv = 1000*(fgb_min-$vtrip)
 meas tran fbb_end find v(fbb) at=899n
 let b_latched = fbb_end lt vhalf
 * after the lift step the frozen runner-up must sit above the trip point
-meas tran fgb_end find v(xb.fg) at=899n
+meas tran fgb_end find v(fgb) at=899n
 let frozen_b_mv = 1000*(fgb_end-$vtrip)
 
 print vtrip_v itrip_ua tcross_ns tregen_ns ceff_pf kick_v fg_min_v x_min_v lift_step_mv margin_b_mv frozen_b_mv b_latched reset_above_mv reset_below_mv reset_err_mv

@@ -67,13 +67,13 @@ Xpre2 pre_n 0 0 vdd_logic vdd_logic pre sky130_fd_sc_hd__inv_4
 * A spare QFG cell held in reset follows a slow ramp on its vpre, so its out crossing gives V_trip at this
 * corner. It has a mismatch draw of its own.
 Vramp ramp 0 pwl(0 {vpre} {tstop} 0.2)
-Xprobe probe_x probe_fb 0 vdd_probe 0 ramp vdd_probe 0 wta8_qfg
+Xprobe probe_x probe_fg probe_fb 0 vdd_probe 0 ramp vdd_probe 0 wta8_qfg
 
 * saved nets
 .save v(vdd_core) i(vcore) v(ramp) v(xprobe.out) v(xdut.steer_b) v(xdut.lift)
 .save v(win0) v(win1) v(win2) v(win3) v(win4) v(win5) v(win6) v(win7) v(decided) v(pre) v(clk)
 .save v(valid) v(index2) v(index1) v(index0) v(rvalid) v(rindex2) v(rindex1) v(rindex0) v(none) v(multi)
-.save v(xdut.xch0.xqfg.fg) v(xdut.xch1.xqfg.fg) v(xdut.xch2.xqfg.fg) v(xdut.xch3.xqfg.fg)
-.save v(xdut.xch4.xqfg.fg) v(xdut.xch5.xqfg.fg) v(xdut.xch6.xqfg.fg) v(xdut.xch7.xqfg.fg)
+.save v(xdut.xch0.fg) v(xdut.xch1.fg) v(xdut.xch2.fg) v(xdut.xch3.fg)
+.save v(xdut.xch4.fg) v(xdut.xch5.fg) v(xdut.xch6.fg) v(xdut.xch7.fg)
 .save v(xdut.xch0.x) v(xdut.xch1.x) v(xdut.xch2.x) v(xdut.xch3.x)
 .save v(xdut.xch4.x) v(xdut.xch5.x) v(xdut.xch6.x) v(xdut.xch7.x)

@@ -77,7 +77,7 @@ while w lt nwin
       let time_ns = t_decide
     end
     let k = 0
-    foreach net xdut.xch0.xqfg.fg xdut.xch1.xqfg.fg xdut.xch2.xqfg.fg xdut.xch3.xqfg.fg xdut.xch4.xqfg.fg xdut.xch5.xqfg.fg xdut.xch6.xqfg.fg xdut.xch7.xqfg.fg
+    foreach net xdut.xch0.fg xdut.xch1.fg xdut.xch2.fg xdut.xch3.fg xdut.xch4.fg xdut.xch5.fg xdut.xch6.fg xdut.xch7.fg
       if k eq want
         let fg_level = v($net)
       end
@@ -111,7 +111,7 @@ while w lt nwin
   end
   if rival ge 0
     let k = 0
-    foreach net xdut.xch0.xqfg.fg xdut.xch1.xqfg.fg xdut.xch2.xqfg.fg xdut.xch3.xqfg.fg xdut.xch4.xqfg.fg xdut.xch5.xqfg.fg xdut.xch6.xqfg.fg xdut.xch7.xqfg.fg
+    foreach net xdut.xch0.fg xdut.xch1.fg xdut.xch2.fg xdut.xch3.fg xdut.xch4.fg xdut.xch5.fg xdut.xch6.fg xdut.xch7.fg
       if k eq rival
         let rival_level = v($net)
       end

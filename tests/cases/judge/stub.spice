@@ -2,13 +2,13 @@
 * The decks are run from build/judge, where tests/judge.tcl copies them.
 * Window 0 runs from 0.5 to 1.0 us and window 1 from 1.5 to 2.0 us. In each window a channel's fg falls
 * from 1.2 V to a at time c, then to b 10 ns later, and returns at the window's end; x falls to xm.
-.subckt qfg_stub a1=1.2 b1=1.2 c1=0.7u a2=1.2 b2=1.2 c2=1.7u
+.subckt qfg_stub fg a1=1.2 b1=1.2 c1=0.7u a2=1.2 b2=1.2 c2=1.7u
 Vfg fg 0 pwl(0 1.2 0.5u 1.2 {c1} {a1} {c1+10n} {b1} 1u {b1} 1.01u 1.2
 + 1.5u 1.2 {c2} {a2} {c2+10n} {b2} 2u {b2} 2.01u 1.2)
 .ends
 
 .subckt channel_stub a1=1.2 b1=1.2 c1=0.7u x1=1.8 a2=1.2 b2=1.2 c2=1.7u x2=1.8
-Xqfg qfg_stub a1={a1} b1={b1} c1={c1} a2={a2} b2={b2} c2={c2}
+Xqfg fg qfg_stub a1={a1} b1={b1} c1={c1} a2={a2} b2={b2} c2={c2}
 Vx x 0 pwl(0 1.8 0.5u 1.8 {c1+10n} {x1} 1u {x1} 1.01u 1.8 1.5u 1.8 {c2+10n} {x2} 2u {x2} 2.01u 1.8)
 .ends
 
