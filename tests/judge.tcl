@@ -8,34 +8,77 @@ set work [file join $root build judge]
 file mkdir $work
 file copy -force [file join $cases_dir stub.spice] $work
 
-# wrong and missing are the known deck with one edit each
-proc derive {name edits} {
-    global cases_dir work
-    set handle [open [file join $cases_dir known.sp]]
+# the other cases are the known deck, or its stand-ins, with a few edits each
+proc edited {file name edits} {
+    global cases_dir
+    set handle [open [file join $cases_dir $file]]
     set text [read $handle]
     close $handle
-    set edited [string map $edits $text]
-    if {$edited eq $text} {
-        puts stderr "judge: the edit for $name matched nothing in known.sp"
-        exit 1
+    foreach {from to} $edits {
+        if {[string first $from $text] < 0} {
+            puts stderr "judge: the edit for $name matched nothing in $file: $from"
+            exit 1
+        }
+        set text [string map [list $from $to] $text]
+    }
+    return $text
+}
+proc derive {name edits {stub_edits {}}} {
+    global work
+    set text [edited known.sp $name $edits]
+    if {[llength $stub_edits]} {
+        set text [string map [list ".include stub.spice" ".include ${name}_stub.spice"] $text]
+        set handle [open [file join $work ${name}_stub.spice] w]
+        puts -nonewline $handle [edited stub.spice $name $stub_edits]
+        close $handle
     }
     set handle [open [file join $work $name.sp] w]
-    puts -nonewline $handle $edited
+    puts -nonewline $handle $text
     close $handle
 }
 file copy -force [file join $cases_dir known.sp] [file join $cases_dir swapped.sp] $work
 derive wrong {"let expect\[0\] = 5" "let expect\[0\] = 4"}
 derive missing {"Xprobe probe_stub\n" ""}
+
+# every new figure moved by about a factor of 2
+derive scaled {
+    "t1=0.63u m1=0.85 x1=0.45 i1=0.55" "t1=0.63u m1=0.8212 x1=0.1875 i1=0.2375"
+    "b2=0.675 c2=1.74u o2=0.45" "b2=0.715 c2=1.74u o2=0.9"
+} {
+    "Vout_b out_b 0 pwl(0 1.8 1.1647u 1.8 1.1648u 0)" "Vout_b out_b 0 pwl(0 1.8 1.0823u 1.8 1.0824u 0)"
+}
+
+# lift and the probe's out_b switch the wrong way
+derive edge {"Xlift lift lift_stub" "Xlift lift lift_falling_stub" "Xprobe probe_stub\n" "Xprobe probe_rising_stub\n"}
+
+# one net missing each
+derive missing_iout {} {"Viout iout 0" "*Viout iout 0"}
+derive missing_out {} {"Vout out 0 pwl(0 0 0.5u" "*Vout out 0 pwl(0 0 0.5u"}
+derive missing_lift {"Xlift lift lift_stub" "*Xlift lift lift_stub"}
+derive missing_out_b {} {"Vout_b out_b 0 pwl(0 1.8 1.1647u" "*Vout_b out_b 0 pwl(0 1.8 1.1647u"}
 cd $work
 
-set cases {
-    known   {errors 0 win_errors 0 ctrl_errors 0 winner 2 index 2 time_ns {300 0.5} dead_ns {8 0.5}
-             margin_mv {20 1} vtrip_v {0.6 0.001} fg_min_v {0.25 0.001} x_min_v {0.45 0.001}}
-    swapped {errors 0 win_errors 0 ctrl_errors 0 winner 5 index 5 time_ns {300 1} dead_ns {8 0.5}
-             margin_mv {20 1} vtrip_v {0.6 0.001} fg_min_v {0.25 0.001} x_min_v {0.45 0.001}}
-    wrong   {errors 1 win_errors 1 ctrl_errors 1 dead_ns 999}
-    missing {}
-}
+set new_figures {x_cross_v {0.504 0.003} iout_cross_v {0.600 0.003} droop_pct {15.6 0.5}
+    chain_switch_v {0.701 0.003} runner_out_v {0.45 0.003} out_margin_mv {251 3} lift_step_mv {38 3}}
+set cases [list \
+    known   [dict merge {errors 0 win_errors 0 ctrl_errors 0 winner 2 index 2 time_ns {300 0.5} dead_ns {8 0.5}
+             margin_mv {20 1} vtrip_v {0.6 0.001} fg_min_v {0.25 0.001} x_min_v {0.45 0.001}} $new_figures] \
+    swapped [dict merge {errors 0 win_errors 0 ctrl_errors 0 winner 5 index 5 time_ns {300 1} dead_ns {8 0.5}
+             margin_mv {20 1} vtrip_v {0.6 0.001} fg_min_v {0.25 0.001} x_min_v {0.45 0.001}} $new_figures] \
+    wrong   {errors 1 win_errors 1 ctrl_errors 1 dead_ns 999} \
+    missing {} \
+    scaled  {errors 0 x_cross_v {0.252 0.003} iout_cross_v {0.300 0.003} droop_pct {31.0 0.5}
+             chain_switch_v {0.351 0.003} runner_out_v {0.90 0.003} out_margin_mv {-549 3} lift_step_mv {76 3}} \
+    edge    {errors 0 chain_switch_v -1 lift_step_mv -999} \
+    missing_iout {} \
+    missing_out {} \
+    missing_lift {} \
+    missing_out_b {} \
+]
+
+# the net whose absence each missing case must report
+set missing_nets {missing xprobe.out missing_iout xdut.xch5.iout missing_out xdut.xch3.xqfg.out
+    missing_lift xdut.lift missing_out_b xprobe.out_b}
 
 set passed 0
 set failed 0
@@ -48,10 +91,11 @@ foreach {name expected} $cases {
         }
     }
     set problems {}
-    if {$name eq "missing"} {
+    if {[dict exists $missing_nets $name]} {
         # a missing input net must show as an ngspice error, which voids the run
-        if {![regexp {Error: RHS "v\(xprobe\.out\)} $log]} {
-            lappend problems "no error for the missing probe"
+        set net [string map {. \\.} [dict get $missing_nets $name]]
+        if {![regexp "Error: RHS \"v\\($net\\)" $log]} {
+            lappend problems "no error for the missing [dict get $missing_nets $name]"
         }
     } else {
         if {[regexp {Error} $log] || $crashed} {

@@ -70,10 +70,14 @@ Vramp ramp 0 pwl(0 {vpre} {tstop} 0.2)
 Xprobe probe_x probe_fg probe_fb 0 vdd_probe 0 ramp vdd_probe 0 wta8_qfg
 
 * saved nets
-.save v(vdd_core) i(vcore) v(ramp) v(xprobe.out) v(xdut.steer_b) v(xdut.lift)
+.save v(vdd_core) i(vcore) v(ramp) v(xprobe.out) v(xprobe.out_b) v(xdut.steer_b) v(xdut.lift)
 .save v(win0) v(win1) v(win2) v(win3) v(win4) v(win5) v(win6) v(win7) v(decided) v(pre) v(clk)
 .save v(valid) v(index2) v(index1) v(index0) v(rvalid) v(rindex2) v(rindex1) v(rindex0) v(none) v(multi)
 .save v(xdut.xch0.fg) v(xdut.xch1.fg) v(xdut.xch2.fg) v(xdut.xch3.fg)
 .save v(xdut.xch4.fg) v(xdut.xch5.fg) v(xdut.xch6.fg) v(xdut.xch7.fg)
 .save v(xdut.xch0.x) v(xdut.xch1.x) v(xdut.xch2.x) v(xdut.xch3.x)
 .save v(xdut.xch4.x) v(xdut.xch5.x) v(xdut.xch6.x) v(xdut.xch7.x)
+.save v(xdut.xch0.iout) v(xdut.xch1.iout) v(xdut.xch2.iout) v(xdut.xch3.iout)
+.save v(xdut.xch4.iout) v(xdut.xch5.iout) v(xdut.xch6.iout) v(xdut.xch7.iout)
+.save v(xdut.xch0.xqfg.out) v(xdut.xch1.xqfg.out) v(xdut.xch2.xqfg.out) v(xdut.xch3.xqfg.out)
+.save v(xdut.xch4.xqfg.out) v(xdut.xch5.xqfg.out) v(xdut.xch6.xqfg.out) v(xdut.xch7.xqfg.out)

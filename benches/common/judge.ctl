@@ -9,6 +9,16 @@ let probe_low = v(xprobe.out) lt vhalf
 let i_trip = floor(mean(probe_low) * total)
 let vtrip = v(ramp)[i_trip]
 
+* first chain stage's switching level, from the probe's out where its out_b falls
+let chain_high = v(xprobe.out_b) gt vhalf
+let i_switch = floor(mean(chain_high) * total)
+let chain_switch_v = v(xprobe.out)[i_switch]
+if chain_high[0] eq 0
+  let chain_switch_v = -1
+end
+let vlift_low = 0.05 * v(vdd_core)[0]
+let vlift_high = 0.95 * v(vdd_core)[0]
+
 * per-window figures
 let errors = 0
 let win_errors = 0
@@ -18,6 +28,12 @@ let dead_ns = 0
 let margin_mv = 9999
 let fg_min_v = 9
 let x_min_v = 9
+let x_cross_v = 9
+let iout_cross_v = 9
+let droop_pct = -999
+let runner_out_v = -9
+let out_margin_mv = 9999
+let lift_step_mv = 9999
 let w = 0
 while w lt nwin
   let t_start = period/2 + w*period
@@ -90,6 +106,13 @@ while w lt nwin
       end
       let k = k + 1
     end
+    let k = 0
+    foreach net xdut.xch0.iout xdut.xch1.iout xdut.xch2.iout xdut.xch3.iout xdut.xch4.iout xdut.xch5.iout xdut.xch6.iout xdut.xch7.iout
+      if k eq want
+        let iout_level = v($net)
+      end
+      let k = k + 1
+    end
     let fg_window = fg_level[i_start,i_end]
     let x_window = x_level[i_start,i_end]
     let n_above = mean(fg_window gt vtrip) * length(fg_window)
@@ -102,6 +125,30 @@ while w lt nwin
     if t_dead gt dead_ns
       let dead_ns = t_dead
     end
+
+* x and iout at the last step above V_trip
+    let i_cross = i_start + n_above - 1
+    if x_level[i_cross] lt x_cross_v
+      let x_cross_v = x_level[i_cross]
+    end
+    if iout_level[i_cross] lt iout_cross_v
+      let iout_cross_v = iout_level[i_cross]
+    end
+
+* fg slope in the last quarter of the ramp against the first
+    let quarter = floor((i_cross - i_settle) / 4)
+    let droop = 999
+    if quarter gt 1
+      let slope_first = fg_level[i_settle] - fg_level[i_settle + quarter]
+      let slope_last = fg_level[i_cross - quarter] - fg_level[i_cross]
+      if slope_first gt 0
+        let droop = (1 - slope_last / slope_first) * 100
+      end
+    end
+    if droop gt droop_pct
+      let droop_pct = droop
+    end
+
     if vecmin(fg_window) lt fg_min_v
       let fg_min_v = vecmin(fg_window)
     end
@@ -122,6 +169,35 @@ while w lt nwin
     if rival_margin lt margin_mv
       let margin_mv = rival_margin
     end
+
+* runner-up's F output against the chain's switching level
+    let k = 0
+    foreach net xdut.xch0.xqfg.out xdut.xch1.xqfg.out xdut.xch2.xqfg.out xdut.xch3.xqfg.out xdut.xch4.xqfg.out xdut.xch5.xqfg.out xdut.xch6.xqfg.out xdut.xch7.xqfg.out
+      if k eq rival
+        let rival_out = v($net)
+      end
+      let k = k + 1
+    end
+    let rival_out_max = vecmax(rival_out[i_settle,i_end])
+    if rival_out_max gt runner_out_v
+      let runner_out_v = rival_out_max
+    end
+    let out_margin = (chain_switch_v - rival_out_max) * 1e3
+    if out_margin lt out_margin_mv
+      let out_margin_mv = out_margin
+    end
+
+* lift step on the runner-up's fg, across lift's rising edge
+    let lift_window = v(xdut.lift)[i_settle,i_end]
+    let n_lift_low = mean(lift_window lt vlift_low) * length(lift_window)
+    let n_lift_rising = mean(lift_window lt vlift_high) * length(lift_window)
+    let lift_step = -999
+    if (lift_window[0] lt vlift_low) & (n_lift_rising lt length(lift_window)) & (n_lift_low gt 0)
+      let lift_step = (rival_level[i_settle + n_lift_rising] - rival_level[i_settle + n_lift_low - 1]) * 1e3
+    end
+    if lift_step lt lift_step_mv
+      let lift_step_mv = lift_step
+    end
   end
   let w = w + 1
 end
@@ -139,3 +215,10 @@ echo "dead_ns = $&dead_ns"
 echo "margin_mv = $&margin_mv"
 echo "fg_min_v = $&fg_min_v"
 echo "x_min_v = $&x_min_v"
+echo "x_cross_v = $&x_cross_v"
+echo "iout_cross_v = $&iout_cross_v"
+echo "droop_pct = $&droop_pct"
+echo "chain_switch_v = $&chain_switch_v"
+echo "runner_out_v = $&runner_out_v"
+echo "out_margin_mv = $&out_margin_mv"
+echo "lift_step_mv = $&lift_step_mv"
