@@ -5,7 +5,7 @@ COSIM   := $(BUILD)/cosim/wta8_ctrl.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: all cosim lint demo test test-judge sim clean
+.PHONY: all cosim lint demo test test-judge sim crossings clean
 
 all: cosim
 
@@ -25,6 +25,13 @@ demo: cosim
 # one bench at one corner, while working: make sim BENCH=rotation CORNER=slow
 sim: cosim
 	signoff sim signoff/wta8.toml $(BENCH) --corner $(CORNER)
+
+# each block's shortest bench and the whole circuit at the crossings, outside CI
+CROSSINGS := ss_lowcap,ff_cold,ff_hot_low_supply,sf_cold,sf_hot,fs_cold,fs_hot,tt_vpre_low,tt_vpre_high
+crossings: cosim
+	mkdir -p $(BUILD)
+	signoff sim benches/crossings.toml mirror qfg logic pattern resolution decision --corner $(CROSSINGS) \
+		-j 6 --out $(BUILD)/signoff/crossings 2>&1 | tee $(BUILD)/crossings.log
 
 # the window judge against waveforms with known answers
 test-judge:
