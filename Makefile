@@ -4,8 +4,9 @@ BUILD   := build
 COSIM   := $(BUILD)/cosim/wta8_ctrl.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
+SCHEMATICS := wta8_mirror wta8_steer wta8_qfg wta8_nand wta8_buffer wta8_strobe
 
-.PHONY: all cosim lint demo test test-judge sim clean
+.PHONY: all cosim lint demo test test-judge test-xschem xschem-check sim clean
 
 all: cosim
 
@@ -30,7 +31,15 @@ sim: cosim
 test-judge:
 	tclsh tests/judge.tcl
 
-test: cosim lint test-judge
+# drawn schematics against the SPICE cells, netlisted by xschem and compared by netgen
+xschem-check:
+	tclsh scripts/xschem_check.tcl $(SCHEMATICS)
+
+# the schematic check against planted mismatches and tools that fail
+test-xschem:
+	tclsh tests/xschem.tcl $(SCHEMATICS)
+
+test: cosim lint test-judge test-xschem xschem-check
 	tclsh scripts/signoff_all.tcl $(CONFIGS)
 
 clean:

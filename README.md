@@ -83,6 +83,35 @@ Block figures come from the block decks under `benches/blocks/`, run one corner 
 and its lift step is 91 mV. The NAND takes 0.50 ns from fb to steer_b and the strobe 4.3 ns from win to
 decided.
 
+## Schematics
+
+The six leaf cells are also drawn in xschem under `xschem/`, each with its own symbol, using the kit's
+device symbols (`sky130_fd_pr/nfet_01v8.sym`, `pfet_01v8.sym` and `cap_mim_m3_1.sym`). The SPICE under
+`cells/` stays the source that the benches simulate. A schematic carries the same device names, sizes,
+junction areas, net names and port order as its cell, and the sizing reason of every device stands
+beside it as text. Inputs are placed on the left, outputs on the right and supplies at the top and
+bottom. A change to a cell is made in both files, as a plain edit of the values.
+
+`make xschem-check` netlists every schematic with the kit's xschemrc and compares it with its cell.
+
+| item | checked by | agreement |
+|---|---|---|
+| devices and their connections, pins by name | netgen, `scripts/netgen_schematic.tcl` | exact, no merging |
+| W, L, ad, as, pd, ps | netgen | within 0.1% |
+| m, the MIM unit count | netgen | exact |
+| port order, device names, nf | `scripts/xschem_check.tcl` | exact |
+
+The kit's MIM symbol takes the unit count as `MF` and netlists it as `MF=60 m=60`, while our SPICE writes
+`m=60 mult=60`. An attribute `mult` on the symbol is ignored, so a schematic written with `mult=60` would
+netlist one unit. Only `m` multiplies the capacitor. The kit's models use `mult` (`mf` in the libs.ref
+models) for nothing but the mismatch spread, so netgen compares `m` and drops the other two. To change a
+unit count, edit `MF` in the schematic and `m` and `mult` in the SPICE.
+
+The check fails when a schematic differs, when xschem or netgen is missing, when no netlist is written and
+when netgen's report cannot be read. `tests/xschem.tcl` proves this on copies under build/, with the
+planted mismatches of `tests/cases/xschem/planted.txt` and with stand-ins for the tools. Both run in
+`make test`.
+
 ## Ports of wta8_core
 
 | port | direction | level | notes |
@@ -113,8 +142,9 @@ the right index or none, never a mixture of two indices.
 ## Running it
 
 ```
-make demo      # the pattern through the whole circuit at tt: winner, index and decision time
-make test      # signoff run, whole, on each configuration in signoff/
+make demo           # the pattern through the whole circuit at tt: winner, index and decision time
+make test           # signoff run, whole, on each configuration in signoff/
+make xschem-check   # the drawn schematics against the SPICE cells
 ```
 
 `make sim BENCH=rotation CORNER=slow` runs one deck at one corner while working. `make test` first runs
@@ -123,7 +153,7 @@ stand-ins of known answer, in both window orders, with a wrong expectation and w
 project's sign-off command `signoff`, which supplies the kit's models, corners and mismatch seeds to the
 decks. Only SIGNOFF PASS, its last line, is signed off. While rows stand in `signoff/pending` the run
 ends SIGNOFF OPEN. `make test` also needs ngspice 45 with its Icarus co-simulation library, Icarus
-Verilog, Verilator for the lint, and sky130A under PDK_ROOT. The controller runs inside the decks through
+Verilog, Verilator for the lint, xschem and netgen for the schematic check, and sky130A under PDK_ROOT. The controller runs inside the decks through
 ngspice's d_cosim, compiled by `make`.
 
 A whole `.ci/run` took about 3 minutes on 8 cores.
