@@ -2,10 +2,12 @@
 
 BUILD   := build
 COSIM   := $(BUILD)/cosim/wta8_ctrl.vvp
+GDS     := $(BUILD)/layout/wta8_core.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: all cosim lint demo test test-judge sim clean
+.PHONY: all cosim layout lint demo test test-judge sim clean
 
 all: cosim
 
@@ -14,6 +16,11 @@ cosim: $(COSIM)
 $(COSIM): rtl/wta8_ctrl.sv benches/cosim/wta8_ctrl_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s wta8_ctrl_cosim -o $@ $^
+
+layout: $(GDS)
+
+$(GDS): layout/wta8_core.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wta8_core.tcl
 
 lint:
 	verilator --lint-only -Wall -Wno-DECLFILENAME rtl/wta8_ctrl.sv

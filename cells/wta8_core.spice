@@ -11,23 +11,4 @@ Xch6 iin6 win6 fb6 steer steer_b lift rst rst_b vpre vdd vss wta8_channel
 Xch7 iin7 win7 fb7 steer steer_b lift rst rst_b vpre vdd vss wta8_channel
 Xnand pre fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7 rst rst_b steer steer_b lift vdd vss wta8_nand
 Xstrobe win0 win1 win2 win3 win4 win5 win6 win7 decided vdd vss wta8_strobe
-
-* estimated wire loads until drawn
-* The global nets cross all eight channels, about 8 x 90 um of metal 2 at roughly 0.06 fF/um.
-Cw_steer steer vss 45f
-Cw_steer_b steer_b vss 45f
-Cw_lift lift vss 45f
-Cw_rst rst vss 45f
-Cw_rst_b rst_b vss 45f
-Cw_vpre vpre vss 45f
-* fb runs from each channel to the NAND at one end of the row: 8 x 90 um shared, about 25 fF on average.
-Cw_fb0 fb0 vss 25f
-Cw_fb1 fb1 vss 25f
-Cw_fb2 fb2 vss 25f
-Cw_fb3 fb3 vss 25f
-Cw_fb4 fb4 vss 25f
-Cw_fb5 fb5 vss 25f
-Cw_fb6 fb6 vss 25f
-Cw_fb7 fb7 vss 25f
-Cw_decided decided vss 10f
 .ends

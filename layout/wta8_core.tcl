@@ -1,0 +1,575 @@
+# wta8_core layout, drawn from Magic's sky130 device generators and straight wires
+
+# unit counts of the 3 x 3 um MIM unit
+set units_c1 60
+set units_c3 13
+set units_c2 4
+set units_lift 1
+
+# trip inverter F, its pull-up and the first chain stage
+set f_input_w 2
+set f_input_l 1
+set f_pullup_w 0.42
+set f_pullup_l 10
+set chain_n_w 0.42
+set chain_p_w 0.42
+set starve_l 8
+
+# floorplan
+set cap_rows 10
+set cap_dx 5.6
+set cap_dy 4.4
+set ring_dy 4.8
+set channel_gap 7.4
+set device_gap 1.4
+set track_pitch 0.8
+set riser_pitch 1.0
+
+set out_dir build/layout
+file mkdir $out_dir
+cd $out_dir
+file delete {*}[glob -nocomplain *.mag *.gds]
+units internal
+snap internal
+
+# drawing primitives, all in um
+
+proc i {value} { expr {round($value * 200)} }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [i [expr {min($x1, $x2)}]] [i [expr {min($y1, $y2)}]] \
+        [i [expr {max($x1, $x2)}]] [i [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc wire {layer width x1 y1 x2 y2} {
+    set h [expr {$width / 2.0}]
+    if {$x1 == $x2} {
+        rect $layer [expr {$x1 - $h}] $y1 [expr {$x2 + $h}] $y2
+    } else {
+        rect $layer $x1 [expr {$y1 - $h}] $x2 [expr {$y2 + $h}]
+    }
+}
+
+proc pad {layer x y w h} {
+    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
+# one cut with its landing pads; vertical lines run on m2 and m4, tracks on m3
+proc via {kind x y} {
+    switch $kind {
+        mcon { pad li $x $y 0.5 0.17; pad m1 $x $y 0.29 0.35; pad mcon $x $y 0.17 0.17 }
+        v1 { pad m1 $x $y 0.26 0.32; pad m2 $x $y 0.26 0.32; pad via1 $x $y 0.26 0.26 }
+        v2 { pad m2 $x $y 0.28 0.37; pad m3 $x $y 0.4 0.4; pad via2 $x $y 0.28 0.28 }
+        v3 { pad m3 $x $y 0.4 0.4; pad m4 $x $y 0.4 0.4; pad via3 $x $y 0.32 0.32 }
+        v4 { pad m4 $x $y 1.3 1.3; pad m5 $x $y 1.6 1.6; pad via4 $x $y 1.18 1.18 }
+    }
+}
+
+proc label_at {text layer x y} {
+    pad $layer $x $y 0.4 0.4
+    box values [i $x] [i $y] [i $x] [i $y]
+    label $text c $layer
+}
+
+# MOS devices
+# A device is {name type w l d g s b up}, type n or p, up lists the terminals that leave upward.
+# Every device is drawn with its own guard ring, which is its body contact. Each terminal leaves on a
+# vertical m2 line: gate left of the drain, body right of the source.
+
+proc mos_half {type w l} {
+    set gate_contact [expr {$type eq "p" ? 0.32 : 0.275}]
+    list [expr {$l / 2.0 + 0.98}] [expr {$w / 2.0 + $gate_contact + 0.775}] $gate_contact
+}
+
+proc mos {device xc yc} {
+    lassign $device name type w l
+    lassign [mos_half $type $w $l] half_x half_y gate_contact
+    set gen [expr {$type eq "p" ? "sky130_fd_pr__pfet_01v8" : "sky130_fd_pr__nfet_01v8"}]
+    set ring_x [expr {$l / 2.0 + 0.715}]
+    set ring_y [expr {$w / 2.0 + $gate_contact + 0.51}]
+    box values [i [expr {$xc - $ring_x}]] [i [expr {$yc - $ring_y}]] [i [expr {$xc - $ring_x}]] [i [expr {$yc - $ring_y}]]
+    magic::gencell sky130::$gen $name w $w l $l nf 1
+
+    set sd [expr {$l / 2.0 + 0.145}]
+    set gate_y [expr {$w / 2.0 + $gate_contact}]
+    foreach side {1 -1} {
+        wire m1 0.23 $xc [expr {$yc + $side * $gate_y}] [expr {$xc - $sd - 0.63}] [expr {$yc + $side * $gate_y}]
+    }
+    dict create \
+        d [list [expr {$xc - $sd}] $yc $yc] \
+        s [list [expr {$xc + $sd}] $yc $yc] \
+        g [list [expr {$xc - $sd - 0.5}] [expr {$yc - $gate_y}] [expr {$yc + $gate_y}]] \
+        b [list [expr {$xc + $sd + 0.5}] [expr {$yc - $ring_y}] [expr {$yc + $ring_y}]]
+}
+
+# Rows of devices over zones of m3 tracks. Each row sends its terminals down to the zone below it,
+# one track per net; nets used in more than one zone, or outside the cell, get an m4 riser.
+# Sets tracks(zone,net) = {y x...}, up(net) = {x y...} and returns the top of the last row.
+
+proc build_rows {rows x0 y0} {
+    global tracks up device_gap track_pitch
+    set y $y0
+    set zone 0
+    foreach row $rows {
+        set nets {}
+        foreach device $row {
+            lassign $device name type w l d g s b exits
+            if {$name eq "gap"} continue
+            foreach term {d g s b} net [list $d $g $s $b] {
+                if {[lsearch $exits $term] < 0 && [lsearch $nets $net] < 0} { lappend nets $net }
+            }
+        }
+        foreach net $nets {
+            set tracks($zone,$net) [list [expr {$y + 0.5}]]
+            set y [expr {$y + $track_pitch}]
+        }
+        set half 0
+        foreach device $row {
+            lassign $device name type w l
+            if {$name eq "gap"} continue
+            set half [expr {max($half, [lindex [mos_half $type $w $l] 1])}]
+        }
+        set yc [expr {$y + 0.8 + $half}]
+        set x $x0
+        foreach device $row {
+            lassign $device name type w l d g s b exits
+            if {$name eq "gap"} {
+                set x [expr {$x + $type}]
+                continue
+            }
+            set half_x [lindex [mos_half $type $w $l] 0]
+            set xc [expr {$x + $half_x}]
+            set pins [mos $device $xc $yc]
+            foreach term {d g s b} net [list $d $g $s $b] {
+                lassign [dict get $pins $term] px py_low py_high
+                if {$term in {d s}} {
+                    via v1 $px $py_low
+                } elseif {$term eq "g"} {
+                    set py [expr {[lsearch $exits g] < 0 ? $py_low : $py_high}]
+                    via v1 $px $py
+                    set py_low $py
+                    set py_high $py
+                } else {
+                    set py [expr {[lsearch $exits b] < 0 ? $py_low : $py_high}]
+                    via mcon $px $py
+                    via v1 $px $py
+                    set py_low $py
+                    set py_high $py
+                }
+                if {[lsearch $exits $term] < 0} {
+                    set ty [lindex $tracks($zone,$net) 0]
+                    wire m2 0.2 $px $ty $px $py_low
+                    via v2 $px $ty
+                    lappend tracks($zone,$net) $px
+                } else {
+                    lappend up($net) $px $py_high
+                }
+            }
+            set x [expr {$xc + $half_x + $device_gap}]
+        }
+        set y [expr {$yc + $half + 0.8}]
+        incr zone
+    }
+    return $y
+}
+
+# m4 risers: riser_x(net) is given or taken from the next free slot, and each riser reaches every
+# track of its net, plus the extra heights in reach(net)
+proc build_risers {slot_x0 slot_x1 fixed reach} {
+    global tracks riser_pitch riser_x
+    set ys {}
+    foreach key [array names tracks] {
+        lassign [split $key ,] zone net
+        dict lappend ys $net [lindex $tracks($key) 0]
+    }
+    dict for {net y} $reach { dict lappend ys $net {*}$y }
+    set slot $slot_x0
+    foreach net [lsort [dict keys $ys]] {
+        set levels [dict get $ys $net]
+        if {[llength $levels] < 2 && ![dict exists $reach $net]} continue
+        if {[dict exists $fixed $net]} {
+            set x [dict get $fixed $net]
+        } else {
+            while {1} {
+                set clear 1
+                dict for {other ox} $fixed { if {abs($ox - $slot) < 0.9} { set clear 0 } }
+                if {$clear} break
+                set slot [expr {$slot + $riser_pitch}]
+            }
+            set x $slot
+            set slot [expr {$slot + $riser_pitch}]
+            if {$x > $slot_x1} { error "no riser slot left for $net" }
+        }
+        set riser_x($net) $x
+        wire m4 0.4 $x [tcl::mathfunc::min {*}$levels] $x [tcl::mathfunc::max {*}$levels]
+        foreach key [array names tracks *,$net] {
+            via v3 $x [lindex $tracks($key) 0]
+            lappend tracks($key) $x
+        }
+    }
+    foreach key [array names tracks] {
+        set xs [lrange $tracks($key) 1 end]
+        set y [lindex $tracks($key) 0]
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+        set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.3, $x1 + 0.9)}]
+        wire m3 0.4 $x1 $y $x2 $y
+    }
+}
+
+# MIM unit
+# The generator's unit has its bottom plate contact on m4 at its right; the top plate is the m4 square
+# left of it. Offsets below are from the unit's origin.
+load mim_scratch
+box values 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 unit w 3 l 3
+set mim_cell [instance list celldef unit]
+set top_x -0.73
+
+proc unit {x y} {
+    global mim_cell
+    box values [i $x] [i $y] [i $x] [i $y]
+    getcell $mim_cell child 0 0 parent [i $x] [i $y]
+}
+
+# dummy: top plate tied to its own bottom plate contact
+proc dummy {x y} {
+    unit $x $y
+    rect m4 [expr {$x + 0.5}] [expr {$y - 0.25}] [expr {$x + 2.0}] [expr {$y + 0.25}]
+}
+
+# global lines along the bottom of the row, away from fg
+set global_nets {win0 win1 win2 win3 win4 win5 win6 win7 fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7
+    steer steer_b lift rst rst_b vpre pre decided vdd vss}
+set gy 0.8
+foreach net $global_nets {
+    set global_y($net) $gy
+    set gy [expr {$gy + $track_pitch}]
+}
+set global_top [expr {$gy + 0.6}]
+
+# channel
+# One column per channel: mirror at the input pin, steering switches, F and its chain, the buffer,
+# and the MIM array above. fg is the array's bottom plate and comes down on m3 only, at the right
+# edge, to the fg devices at the right of the top row.
+
+set channel_rows [list \
+    [list \
+        {M1 n 2 15 in_mid iin vss vss} \
+        {M3 n 2 15 out_mid iin vss vss} \
+        {M2 n 8 1 iin iin in_mid vss} \
+        {M4 n 8 1 iout iin out_mid vss}] \
+    [list \
+        {S1 n 0.42 0.3 x gate_integrate iout vss} \
+        {S2 n 0.42 0.3 vdd gate_away iout vss} \
+        {RX p 1 0.15 x rst_b vdd vdd} \
+        [list N1 n $chain_n_w 0.15 out_b out vss vss] \
+        {N2 n 0.42 0.15 out_buf out_b vss vss} \
+        {N3 n 2 0.15 fb out_buf vss vss} \
+        {B2 n 0.42 0.15 fb_b fb vss vss} \
+        {B4 n 0.64 0.15 win_b fb_b vss vss} \
+        {B6 n 1 0.15 win win_b vss vss}] \
+    [list \
+        [list MP1 p $f_pullup_w $f_pullup_l out vss pullup vdd] \
+        [list MP2 p $f_pullup_w $f_pullup_l pullup vss vdd vdd] \
+        [list P1 p $chain_p_w 0.15 out_b out starve vdd] \
+        {P2 p 1.26 0.15 out_buf out_b vdd vdd} \
+        {P3 p 1 0.15 fb out_buf vdd vdd}] \
+    [list \
+        [list PS p 0.42 $starve_l starve vss vdd vdd] \
+        {B1 p 0.42 0.18 fb_b fb vdd vdd} \
+        {B3 p 1 0.18 win_b fb_b vdd vdd} \
+        {B5 p 2 0.18 win win_b vdd vdd} \
+        {gap 12} \
+        [list MN n $f_input_w $f_input_l out fg vss vss g] \
+        {RN n 1 0.15 fg rst vpre vss d} \
+        {RP p 4 0.15 fg rst_b vpre vpre d} \
+        {PR p 0.42 1 fg vpre vpre vdd d}]]
+
+# array columns, bottom row first: C2 on fb; C_lift and C3 on vss; C1 on x; fg marks a dummy
+proc column_fill {bottom count net} {
+    global cap_rows
+    set column [lrepeat $bottom lift]
+    set fill [expr {$cap_rows - $bottom - $count}]
+    if {$net eq "vss"} {
+        lappend column {*}[lrepeat $fill fg] {*}[lrepeat $count vss]
+    } else {
+        lappend column {*}[lrepeat $count $net] {*}[lrepeat $fill fg]
+    }
+    return $column
+}
+set columns [list [column_fill 0 $units_c2 fb]]
+set left $units_c3
+set bottom $units_lift
+while {$left > 0 || $bottom > 0} {
+    set count [expr {min($left, $cap_rows - $bottom)}]
+    lappend columns [column_fill $bottom $count vss]
+    set left [expr {$left - $count}]
+    set bottom 0
+}
+set left $units_c1
+while {$left > 0} {
+    set count [expr {min($left, $cap_rows)}]
+    lappend columns [column_fill 0 $count x]
+    set left [expr {$left - $count}]
+}
+set ncol [llength $columns]
+set array_x0 3.0
+set channel_w [expr {($ncol - 1) * $cap_dx + $channel_gap}]
+proc column_x {c} { global array_x0 cap_dx; expr {$array_x0 + $c * $cap_dx} }
+set first_x [lsearch [lmap column $columns {lindex $column 0}] x]
+
+load wta8_channel
+array unset tracks
+array unset up
+array unset riser_x
+set rows_top [build_rows $channel_rows 0.8 $global_top]
+
+set fg_y [expr {$rows_top + 0.6}]
+set exit_y [expr {$fg_y + 2.4}]
+set bottom_y [expr {$exit_y + 3.2}]
+set row0_y [expr {$bottom_y + $ring_dy}]
+set top_y [expr {$row0_y + ($cap_rows - 1) * $cap_dy + $ring_dy}]
+set last_x [column_x [expr {$ncol - 1}]]
+set stem_x [expr {$last_x + 3.2}]
+
+# fg: the array's bottom plate, its stem at the right edge and the piece over the fg devices
+rect m3 [expr {$array_x0 - 2.43}] [expr {$row0_y - 1.7}] [expr {$stem_x + 0.3}] [expr {$row0_y + ($cap_rows - 1) * $cap_dy + 1.7}]
+wire m3 0.6 $stem_x $fg_y $stem_x [expr {$row0_y - 1.6}]
+set fg_xs [list $stem_x]
+foreach {x y} $up(fg) {
+    wire m2 0.2 $x $y $x $fg_y
+    via v2 $x $fg_y
+    lappend fg_xs $x
+}
+wire m3 0.6 [expr {[tcl::mathfunc::min {*}$fg_xs] - 0.3}] $fg_y $stem_x $fg_y
+
+# array: units, dummies and top plate straps
+for {set c 0} {$c < $ncol} {incr c} {
+    set x [column_x $c]
+    set xt [expr {$x + $top_x}]
+    set column [lindex $columns $c]
+    for {set r 0} {$r < $cap_rows} {incr r} {
+        set y [expr {$row0_y + $r * $cap_dy}]
+        set net [lindex $column $r]
+        if {$net eq "fg"} { dummy $x $y } else { unit $x $y }
+        if {$r + 1 < $cap_rows && $net ne "fg" && [lindex $column [expr {$r + 1}]] eq $net} {
+            wire m4 1.2 $xt $y $xt [expr {$y + $cap_dy}]
+        }
+    }
+    # ring rows, tied to vss
+    dummy $x $bottom_y
+    dummy $x $top_y
+    if {[lindex $column end] eq "vss"} {
+        wire m4 1.2 $xt [expr {$top_y - $ring_dy}] $xt $top_y
+    }
+    # a net on the bottom row leaves downward on m5 across the ring row
+    if {[lindex $column 0] ne "vss"} {
+        wire m4 1.2 $xt [expr {$row0_y - 1.2}] $xt [expr {$row0_y - 2.41}]
+        via v4 $xt [expr {$row0_y - 2.41}]
+        wire m5 1.6 $xt [expr {$row0_y - 2.41}] $xt $exit_y
+        via v4 $xt $exit_y
+    }
+}
+rect m3 0 [expr {$top_y - 1.7}] $channel_w [expr {$top_y + 1.7}]
+rect m3 [expr {$array_x0 - 2.43}] [expr {$bottom_y - 1.7}] [expr {$last_x + 2.43}] [expr {$bottom_y + 1.7}]
+wire m4 1.3 [expr {[column_x $first_x] + $top_x}] $exit_y [expr {$last_x + $top_x}] $exit_y
+
+# the bottom ring row reaches the vss riser through an m3 stub
+set vss_x [expr {[column_x 0] + $top_x + $cap_dx / 2}]
+wire m3 0.6 $vss_x $exit_y $vss_x [expr {$bottom_y - 1.6}]
+
+# risers
+set fixed [dict create \
+    fb [expr {[column_x 0] + $top_x}] \
+    lift [expr {[column_x 1] + $top_x}] \
+    x [expr {[column_x $first_x] + $top_x}] \
+    vss $vss_x]
+set reach [dict create \
+    fb [list $exit_y [expr {$global_y(fb0) - 0.3}] [expr {$global_y(fb7) + 0.3}]] \
+    lift [list $exit_y $global_y(lift)] \
+    x [list $exit_y] \
+    vss [list $exit_y $global_y(vss)] \
+    win [list [expr {$global_y(win0) - 0.3}] [expr {$global_y(win7) + 0.3}]] \
+    gate_integrate [list [expr {$global_y(steer) - 0.3}] [expr {$global_y(steer_b) + 0.3}]] \
+    gate_away [list [expr {$global_y(steer) - 0.3}] [expr {$global_y(steer_b) + 0.3}]] \
+    iin [list 0] \
+    vdd [list $global_y(vdd)] \
+    vpre [list $global_y(vpre)] \
+    rst [list $global_y(rst)] \
+    rst_b [list $global_y(rst_b)]]
+build_risers 9.0 [expr {[tcl::mathfunc::min {*}$fg_xs] - 1.5}] $fixed $reach
+foreach net {lift vss vdd vpre rst rst_b} {
+    via v3 $riser_x($net) $global_y($net)
+}
+via v3 $vss_x $exit_y
+array set channel_x [array get riser_x]
+set tracks_iout $tracks(0,iout)
+set tracks_out $tracks(1,out)
+set channel_fg_y $fg_y
+set channel_top [expr {$top_y + 1.7}]
+save wta8_channel
+
+# NAND and strobe
+# Both stand right of the row, over the global lines, and reach them through their own risers.
+
+proc logic_block {cell rows globals} {
+    global tracks up riser_x global_top global_y
+    load $cell
+    array unset tracks
+    array unset up
+    array unset riser_x
+    build_rows $rows 0.8 $global_top
+    set reach [dict create]
+    foreach net $globals { dict set reach $net [list $global_y($net)] }
+    build_risers 1.0 100 {} $reach
+    foreach net $globals { via v3 $riser_x($net) $global_y($net) }
+    select top cell
+    set width [expr {[lindex [box values] 2] / 200.0}]
+    save $cell
+    return $width
+}
+
+set nand_rows [list \
+    [list \
+        {M1 p 0.42 0.18 fired_low fb0 vdd vdd} \
+        {M2 p 0.42 0.18 fired_low fb1 vdd vdd} \
+        {M3 p 0.42 0.18 fired_low fb2 vdd vdd} \
+        {M4 p 0.42 0.18 fired_low fb3 vdd vdd} \
+        {M9 p 0.42 0.18 fired_high fb4 vdd vdd} \
+        {M10 p 0.42 0.18 fired_high fb5 vdd vdd} \
+        {M11 p 0.42 0.18 fired_high fb6 vdd vdd} \
+        {M12 p 0.42 0.18 fired_high fb7 vdd vdd}] \
+    [list \
+        {M5 n 0.42 0.15 fired_low fb0 stack_low1 vss} \
+        {M6 n 0.42 0.15 stack_low1 fb1 stack_low2 vss} \
+        {M7 n 0.42 0.15 stack_low2 fb2 stack_low3 vss} \
+        {M8 n 0.42 0.15 stack_low3 fb3 vss vss} \
+        {M13 n 0.42 0.15 fired_high fb4 stack_high1 vss} \
+        {M14 n 0.42 0.15 stack_high1 fb5 stack_high2 vss} \
+        {M15 n 0.42 0.15 stack_high2 fb6 stack_high3 vss} \
+        {M16 n 0.42 0.15 stack_high3 fb7 vss vss}] \
+    [list \
+        {M17 n 1 0.15 waiting fired_low vss vss} \
+        {M18 n 1 0.15 waiting fired_high vss vss} \
+        {M19 p 1 0.18 waiting fired_low nor_mid vdd} \
+        {M20 p 1 0.18 nor_mid fired_high vdd vdd} \
+        {M21 p 4 0.18 lift waiting vdd vdd} \
+        {M22 n 1.5 0.15 lift waiting vss vss} \
+        {M23 p 3 0.18 rst_b pre vdd vdd} \
+        {M24 n 1.5 0.15 rst_b pre vss vss} \
+        {M25 p 1.26 0.18 pre_b pre vdd vdd} \
+        {M26 n 0.64 0.15 pre_b pre vss vss} \
+        {M27 p 2 0.18 rst pre_b vdd vdd} \
+        {M28 n 1.5 0.15 rst pre_b vss vss}] \
+    [list \
+        {M29 p 0.42 0.5 pre_mid pre_b vdd vdd} \
+        {M30 n 0.42 0.5 pre_mid pre_b vss vss} \
+        {M31 p 0.42 0.5 pre_late_b pre_mid vdd vdd} \
+        {M32 n 0.42 0.5 pre_late_b pre_mid vss vss} \
+        {M33 p 2 0.18 steer pre_b vdd vdd} \
+        {M34 p 2 0.18 steer pre_late_b vdd vdd} \
+        {M35 p 2 0.18 steer waiting vdd vdd} \
+        {M36 n 1.5 0.15 steer pre_b steer_stack1 vss} \
+        {M37 n 1.5 0.15 steer_stack1 pre_late_b steer_stack2 vss} \
+        {M38 n 1.5 0.15 steer_stack2 waiting vss vss} \
+        {M39 p 2 0.18 steer_b steer vdd vdd} \
+        {M40 n 2 0.15 steer_b steer vss vss}]]
+
+set strobe_rows [list \
+    [list \
+        {M1 n 0.42 0.15 none_low win0 vss vss} \
+        {M2 n 0.42 0.15 none_low win1 vss vss} \
+        {M3 n 0.42 0.15 none_low win2 vss vss} \
+        {M4 n 0.42 0.15 none_low win3 vss vss} \
+        {M9 n 0.42 0.15 none_high win4 vss vss} \
+        {M10 n 0.42 0.15 none_high win5 vss vss} \
+        {M11 n 0.42 0.15 none_high win6 vss vss} \
+        {M12 n 0.42 0.15 none_high win7 vss vss}] \
+    [list \
+        {M5 p 0.84 0.18 none_low win0 stack_low1 vdd} \
+        {M6 p 0.84 0.18 stack_low1 win1 stack_low2 vdd} \
+        {M7 p 0.84 0.18 stack_low2 win2 stack_low3 vdd} \
+        {M8 p 0.84 0.18 stack_low3 win3 vdd vdd} \
+        {M13 p 0.84 0.18 none_high win4 stack_high1 vdd} \
+        {M14 p 0.84 0.18 stack_high1 win5 stack_high2 vdd} \
+        {M15 p 0.84 0.18 stack_high2 win6 stack_high3 vdd} \
+        {M16 p 0.84 0.18 stack_high3 win7 vdd vdd}] \
+    [list \
+        {M17 p 0.84 0.18 any none_low vdd vdd} \
+        {M18 p 0.84 0.18 any none_high vdd vdd} \
+        {M19 n 0.84 0.15 any none_low any_stack vss} \
+        {M20 n 0.84 0.15 any_stack none_high vss vss} \
+        {M25 p 0.42 0.18 decided_b delay2 vdd vdd} \
+        {M26 n 0.42 0.15 decided_b delay2 vss vss} \
+        {M27 p 1.26 0.18 decided decided_b vdd vdd} \
+        {M28 n 0.64 0.15 decided decided_b vss vss}] \
+    [list \
+        {M21 p 0.42 2 delay1 any vdd vdd} \
+        {M22 n 0.42 4 delay1 any vss vss} \
+        {M23 p 0.42 2 delay2 delay1 vdd vdd} \
+        {M24 n 0.42 4 delay2 delay1 vss vss}]]
+
+set nand_w [logic_block wta8_nand_block $nand_rows {pre fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7 rst rst_b steer steer_b lift vdd vss}]
+set strobe_w [logic_block wta8_strobe_block $strobe_rows {win0 win1 win2 win3 win4 win5 win6 win7 decided vdd vss}]
+
+# core
+load wta8_core
+set row_x0 6.0
+proc place {cell name x} {
+    box values [i $x] 0 [i $x] 0
+    getcell $cell child 0 0 parent [i $x] 0
+    identify $name
+}
+for {set k 0} {$k < 8} {incr k} {
+    set x [expr {$row_x0 + $k * $channel_w}]
+    place wta8_channel xch$k $x
+
+    # steering gates, feedback and output of channel k
+    set steer_line(integrate) steer_b
+    set steer_line(away) steer
+    via v3 [expr {$x + $channel_x(gate_integrate)}] $global_y($steer_line(integrate))
+    via v3 [expr {$x + $channel_x(gate_away)}] $global_y($steer_line(away))
+    via v3 [expr {$x + $channel_x(fb)}] $global_y(fb$k)
+    via v3 [expr {$x + $channel_x(win)}] $global_y(win$k)
+
+    label_at iin$k m4 [expr {$x + $channel_x(iin)}] 0.3
+    label_at xch$k/x m4 [expr {$x + $channel_x(x)}] [expr {$exit_y - 1.2}]
+    label_at xch$k/fg m3 [expr {$x + $stem_x}] $channel_fg_y
+    label_at xch$k/iout m4 [expr {$x + $channel_x(iout)}] [lindex $tracks_iout 0]
+    label_at xch$k/xqfg/out m4 [expr {$x + $channel_x(out)}] [lindex $tracks_out 0]
+}
+set row_end [expr {$row_x0 + 8 * $channel_w}]
+
+# dummy column at each end of the row, joined to the ring rows
+set end_left [expr {$row_x0 + $array_x0 - 6.1}]
+set end_right [expr {$row_end + $array_x0}]
+foreach x [list $end_left $end_right] {
+    dummy $x $bottom_y
+    dummy $x $top_y
+    for {set r 0} {$r < $cap_rows} {incr r} { dummy $x [expr {$row0_y + $r * $cap_dy}] }
+    rect m3 [expr {$x - 2.43}] [expr {$bottom_y - 1.7}] [expr {$x + 2.43}] [expr {$top_y + 1.7}]
+}
+rect m3 [expr {$end_left - 2.43}] [expr {$top_y - 1.7}] [expr {$end_right + 2.43}] [expr {$top_y + 1.7}]
+rect m3 $end_left [expr {$bottom_y - 1.7}] [expr {$row_x0 + $array_x0}] [expr {$bottom_y + 1.7}]
+
+# NAND and strobe
+set nand_x [expr {$end_right + 4.5}]
+set strobe_x [expr {$nand_x + $nand_w + 2.0}]
+place wta8_nand_block xnand $nand_x
+place wta8_strobe_block xstrobe $strobe_x
+set core_w [expr {$strobe_x + $strobe_w + 0.5}]
+
+# global lines and ports
+foreach net $global_nets {
+    wire m3 0.4 0.5 $global_y($net) [expr {$core_w - 0.5}] $global_y($net)
+}
+foreach net {vdd vss vpre pre decided steer steer_b lift win0 win1 win2 win3 win4 win5 win6 win7} {
+    label_at $net m3 1.0 $global_y($net)
+}
+
+select top cell
+puts "wta8_core [expr {[lindex [box values] 2] / 200.0}] x [expr {[lindex [box values] 3] / 200.0}] um"
+writeall force
+gds write wta8_core.gds
+quit -noprompt
