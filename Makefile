@@ -37,7 +37,7 @@ sim: cosim
 test-judge:
 	tclsh tests/judge.tcl
 
-test: cosim lint test-judge
+test: cosim layout lint test-judge
 	tclsh scripts/signoff_all.tcl $(CONFIGS)
 
 clean:

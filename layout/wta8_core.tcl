@@ -23,7 +23,8 @@ set ring_dy 4.8
 set channel_gap 7.4
 set device_gap 1.4
 set track_pitch 0.8
-set riser_pitch 1.0
+set riser_pitch 0.9
+set global_pitch 1.6
 
 set out_dir build/layout
 file mkdir $out_dir
@@ -108,7 +109,7 @@ proc mos {device xc yc} {
 # Sets tracks(zone,net) = {y x...}, up(net) = {x y...} and returns the top of the last row.
 
 proc build_rows {rows x0 y0} {
-    global tracks up device_gap track_pitch
+    global tracks up device_gap track_pitch rows_right
     set y $y0
     set zone 0
     foreach row $rows {
@@ -131,11 +132,20 @@ proc build_rows {rows x0 y0} {
             set half [expr {max($half, [lindex [mos_half $type $w $l] 1])}]
         }
         set yc [expr {$y + 0.8 + $half}]
+        set width [expr {-$device_gap}]
+        foreach device $row {
+            lassign $device name type w l
+            if {$name ne "gap"} {
+                set width [expr {$width + 2 * [lindex [mos_half $type $w $l] 0] + $device_gap}]
+            } elseif {$type ne "fill"} {
+                set width [expr {$width + $type}]
+            }
+        }
         set x $x0
         foreach device $row {
             lassign $device name type w l d g s b exits
             if {$name eq "gap"} {
-                set x [expr {$x + $type}]
+                set x [expr {$x + ($type eq "fill" ? $rows_right - $x0 - $width : $type)}]
                 continue
             }
             set half_x [lindex [mos_half $type $w $l] 0]
@@ -239,12 +249,13 @@ proc dummy {x y} {
 }
 
 # global lines along the bottom of the row, away from fg
-set global_nets {win0 win1 win2 win3 win4 win5 win6 win7 fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7
+# Each win line lies between two fb lines, so a winner's falling fb never couples into a loser's fb.
+set global_nets {win0 fb0 win1 fb1 win2 fb2 win3 fb3 win4 fb4 win5 fb5 win6 fb6 win7 fb7
     steer steer_b lift rst rst_b vpre pre decided vdd vss}
 set gy 0.8
 foreach net $global_nets {
     set global_y($net) $gy
-    set gy [expr {$gy + $track_pitch}]
+    set gy [expr {$gy + $global_pitch}]
 }
 set global_top [expr {$gy + 0.6}]
 
@@ -263,25 +274,25 @@ set channel_rows [list \
         {S1 n 0.42 0.3 x gate_integrate iout vss} \
         {S2 n 0.42 0.3 vdd gate_away iout vss} \
         {RX p 1 0.15 x rst_b vdd vdd} \
-        [list N1 n $chain_n_w 0.15 out_b out vss vss] \
-        {N2 n 0.42 0.15 out_buf out_b vss vss} \
         {N3 n 2 0.15 fb out_buf vss vss} \
+        {B1 p 0.42 0.18 fb_b fb vdd vdd} \
         {B2 n 0.42 0.15 fb_b fb vss vss} \
+        {B3 p 1 0.18 win_b fb_b vdd vdd} \
         {B4 n 0.64 0.15 win_b fb_b vss vss} \
+        {B5 p 2 0.18 win win_b vdd vdd} \
         {B6 n 1 0.15 win win_b vss vss}] \
     [list \
-        [list MP1 p $f_pullup_w $f_pullup_l out vss pullup vdd] \
         [list MP2 p $f_pullup_w $f_pullup_l pullup vss vdd vdd] \
-        [list P1 p $chain_p_w 0.15 out_b out starve vdd] \
-        {P2 p 1.26 0.15 out_buf out_b vdd vdd} \
+        [list PS p 0.42 $starve_l starve vss vdd vdd] \
         {P3 p 1 0.15 fb out_buf vdd vdd}] \
     [list \
-        [list PS p 0.42 $starve_l starve vss vdd vdd] \
-        {B1 p 0.42 0.18 fb_b fb vdd vdd} \
-        {B3 p 1 0.18 win_b fb_b vdd vdd} \
-        {B5 p 2 0.18 win win_b vdd vdd} \
-        {gap 12} \
+        {gap fill} \
+        [list MP1 p $f_pullup_w $f_pullup_l pullup vss out vdd] \
         [list MN n $f_input_w $f_input_l out fg vss vss g] \
+        [list N1 n $chain_n_w 0.15 out_b out vss vss] \
+        [list P1 p $chain_p_w 0.15 out_b out starve vdd] \
+        {N2 n 0.42 0.15 out_buf out_b vss vss} \
+        {P2 p 1.26 0.15 out_buf out_b vdd vdd} \
         {RN n 1 0.15 fg rst vpre vss d} \
         {RP p 4 0.15 fg rst_b vpre vpre d} \
         {PR p 0.42 1 fg vpre vpre vdd d}]]
@@ -319,6 +330,7 @@ set channel_w [expr {($ncol - 1) * $cap_dx + $channel_gap}]
 proc column_x {c} { global array_x0 cap_dx; expr {$array_x0 + $c * $cap_dx} }
 set first_x [lsearch [lmap column $columns {lindex $column 0}] x]
 
+set rows_right [expr {$channel_w - 0.8}]
 load wta8_channel
 array unset tracks
 array unset up
@@ -354,14 +366,14 @@ for {set c 0} {$c < $ncol} {incr c} {
         set net [lindex $column $r]
         if {$net eq "fg"} { dummy $x $y } else { unit $x $y }
         if {$r + 1 < $cap_rows && $net ne "fg" && [lindex $column [expr {$r + 1}]] eq $net} {
-            wire m4 1.2 $xt $y $xt [expr {$y + $cap_dy}]
+            wire m4 0.6 $xt $y $xt [expr {$y + $cap_dy}]
         }
     }
     # ring rows, tied to vss
     dummy $x $bottom_y
     dummy $x $top_y
     if {[lindex $column end] eq "vss"} {
-        wire m4 1.2 $xt [expr {$top_y - $ring_dy}] $xt $top_y
+        wire m4 0.6 $xt [expr {$top_y - $ring_dy}] $xt $top_y
     }
     # a net on the bottom row leaves downward on m5 across the ring row
     if {[lindex $column 0] ne "vss"} {
@@ -405,7 +417,7 @@ foreach net {lift vss vdd vpre rst rst_b} {
 via v3 $vss_x $exit_y
 array set channel_x [array get riser_x]
 set tracks_iout $tracks(0,iout)
-set tracks_out $tracks(1,out)
+set tracks_out $tracks(3,out)
 set channel_fg_y $fg_y
 set channel_top [expr {$top_y + 1.7}]
 save wta8_channel
@@ -537,7 +549,7 @@ for {set k 0} {$k < 8} {incr k} {
     label_at xch$k/x m4 [expr {$x + $channel_x(x)}] [expr {$exit_y - 1.2}]
     label_at xch$k/fg m3 [expr {$x + $stem_x}] $channel_fg_y
     label_at xch$k/iout m4 [expr {$x + $channel_x(iout)}] [lindex $tracks_iout 0]
-    label_at xch$k/xqfg/out m4 [expr {$x + $channel_x(out)}] [lindex $tracks_out 0]
+    label_at xch$k/xqfg/out m3 [expr {$x + [lindex $tracks_out 1]}] [lindex $tracks_out 0]
 }
 set row_end [expr {$row_x0 + 8 * $channel_w}]
 
@@ -562,10 +574,17 @@ set core_w [expr {$strobe_x + $strobe_w + 0.5}]
 
 # global lines and ports
 foreach net $global_nets {
-    wire m3 0.4 0.5 $global_y($net) [expr {$core_w - 0.5}] $global_y($net)
+    set x0 0.5
+    if {[regexp {^(fb|win)([0-7])$} $net -> kind k]} {
+        set x0 [expr {$row_x0 + $k * $channel_w + $channel_x($kind) - 0.5}]
+    }
+    wire m3 0.4 $x0 $global_y($net) [expr {$core_w - 0.5}] $global_y($net)
 }
-foreach net {vdd vss vpre pre decided steer steer_b lift win0 win1 win2 win3 win4 win5 win6 win7} {
+foreach net {vdd vss vpre pre decided steer steer_b lift} {
     label_at $net m3 1.0 $global_y($net)
+}
+for {set k 0} {$k < 8} {incr k} {
+    label_at win$k m3 [expr {$row_x0 + $k * $channel_w + $channel_x(win)}] $global_y(win$k)
 }
 
 select top cell
