@@ -24,6 +24,7 @@ set channel_gap 7.4
 set device_gap 1.4
 set track_pitch 0.8
 set riser_pitch 0.9
+set close_nets {out out_b}
 set global_pitch 1.6
 
 set out_dir build/layout
@@ -104,12 +105,13 @@ proc mos {device xc yc} {
         b [list [expr {$xc + $sd + 0.5}] [expr {$yc - $ring_y}] [expr {$yc + $ring_y}]]
 }
 
-# Rows of devices over zones of m3 tracks. Each row sends its terminals down to the zone below it,
+# Rows of devices over zones of m3 tracks. Devices stand on the zone below their row, and the nets in
+# close_nets take the tracks nearest to it. Each row sends its terminals down to the zone below it,
 # one track per net; nets used in more than one zone, or outside the cell, get an m4 riser.
 # Sets tracks(zone,net) = {y x...}, up(net) = {x y...} and returns the top of the last row.
 
 proc build_rows {rows x0 y0} {
-    global tracks up device_gap track_pitch rows_right
+    global tracks up device_gap track_pitch rows_right close_nets
     set y $y0
     set zone 0
     foreach row $rows {
@@ -121,6 +123,10 @@ proc build_rows {rows x0 y0} {
                 if {[lsearch $exits $term] < 0 && [lsearch $nets $net] < 0} { lappend nets $net }
             }
         }
+        foreach net $close_nets {
+            set at [lsearch $nets $net]
+            if {$at >= 0} { set nets [linsert [lreplace $nets $at $at] end $net] }
+        }
         foreach net $nets {
             set tracks($zone,$net) [list [expr {$y + 0.5}]]
             set y [expr {$y + $track_pitch}]
@@ -131,7 +137,6 @@ proc build_rows {rows x0 y0} {
             if {$name eq "gap"} continue
             set half [expr {max($half, [lindex [mos_half $type $w $l] 1])}]
         }
-        set yc [expr {$y + 0.8 + $half}]
         set width [expr {-$device_gap}]
         foreach device $row {
             lassign $device name type w l
@@ -150,6 +155,7 @@ proc build_rows {rows x0 y0} {
             }
             set half_x [lindex [mos_half $type $w $l] 0]
             set xc [expr {$x + $half_x}]
+            set yc [expr {$y + 0.8 + [lindex [mos_half $type $w $l] 1]}]
             set pins [mos $device $xc $yc]
             foreach term {d g s b} net [list $d $g $s $b] {
                 lassign [dict get $pins $term] px py_low py_high
@@ -178,7 +184,7 @@ proc build_rows {rows x0 y0} {
             }
             set x [expr {$xc + $half_x + $device_gap}]
         }
-        set y [expr {$yc + $half + 0.8}]
+        set y [expr {$y + 0.8 + 2 * $half + 0.8}]
         incr zone
     }
     return $y
