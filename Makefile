@@ -4,10 +4,12 @@ BUILD   := build
 COSIM   := $(BUILD)/cosim/wta8_ctrl.vvp
 GDS     := $(BUILD)/layout/wta8_core.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LYP     := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: all cosim layout lint demo test test-judge sim clean
+.PHONY: all cosim layout layout-caps layout-png lint demo test test-judge test-caps sim clean
 
 all: cosim
 
@@ -21,6 +23,15 @@ layout: $(GDS)
 
 $(GDS): layout/wta8_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wta8_core.tcl
+
+# extracted capacitance on fg and x of every channel
+layout-caps: $(GDS)
+	signoff extract signoff/wta8_core.toml wta8_core
+	tclsh scripts/layout_caps.tcl $(BUILD)/extracted/wta8_core.spice
+
+# picture of the drawn core
+layout-png: $(GDS)
+	$(PYTHON_EXE) scripts/core_png.py $(GDS) $(LYP) doc/wta8_core.png
 
 lint:
 	verilator --lint-only -Wall -Wno-DECLFILENAME rtl/wta8_ctrl.sv
@@ -37,7 +48,10 @@ sim: cosim
 test-judge:
 	tclsh tests/judge.tcl
 
-test: cosim layout lint test-judge
+test-caps:
+	tclsh tests/layout_caps.tcl
+
+test: cosim layout lint test-judge test-caps
 	tclsh scripts/signoff_all.tcl $(CONFIGS)
 
 clean:
