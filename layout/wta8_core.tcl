@@ -84,9 +84,11 @@ proc mos_half {type w l} {
     list [expr {$l / 2.0 + 0.98}] [expr {$w / 2.0 + $gate_contact + 0.775}] $gate_contact
 }
 
+# The offsets follow the generator's rules: the ring's centre line lies 0.715 um beyond the gate in x
+# and 0.51 um beyond the poly contact in y, and the wells reach 0.265 um past that line.
 proc mos {device xc yc} {
     lassign $device name type w l
-    lassign [mos_half $type $w $l] half_x half_y gate_contact
+    set gate_contact [lindex [mos_half $type $w $l] 2]
     set gen [expr {$type eq "p" ? "sky130_fd_pr__pfet_01v8" : "sky130_fd_pr__nfet_01v8"}]
     set ring_x [expr {$l / 2.0 + 0.715}]
     set ring_y [expr {$w / 2.0 + $gate_contact + 0.51}]
@@ -552,10 +554,10 @@ for {set k 0} {$k < 8} {incr k} {
     via v3 [expr {$x + $channel_x(win)}] $global_y(win$k)
 
     label_at iin$k m4 [expr {$x + $channel_x(iin)}] 0.3
-    label_at xch$k/x m4 [expr {$x + $channel_x(x)}] [expr {$exit_y - 1.2}]
-    label_at xch$k/fg m3 [expr {$x + $stem_x}] $channel_fg_y
-    label_at xch$k/iout m4 [expr {$x + $channel_x(iout)}] [lindex $tracks_iout 0]
-    label_at xch$k/xqfg/out m3 [expr {$x + [lindex $tracks_out 1]}] [lindex $tracks_out 0]
+    label_at xch${k}_x m4 [expr {$x + $channel_x(x)}] [expr {$exit_y - 1.2}]
+    label_at xch${k}_fg m3 [expr {$x + $stem_x}] $channel_fg_y
+    label_at xch${k}_iout m4 [expr {$x + $channel_x(iout)}] [lindex $tracks_iout 0]
+    label_at xch${k}_xqfg_out m3 [expr {$x + [lindex $tracks_out 1]}] [lindex $tracks_out 0]
 }
 set row_end [expr {$row_x0 + 8 * $channel_w}]
 

@@ -23,8 +23,8 @@ behind moves away from its trip point instead of latching late.
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE with estimated wire loads; nothing is
-drawn yet), from the run `signoff run signoff/wta8.toml`. The corners are tt (1.8 V, 27 C, vpre 1.2 V),
+Every figure below comes from the schematic (hand-written SPICE with the estimated wire loads it carried
+before the core was drawn), from the run `signoff run signoff/wta8.toml`. The corners are tt (1.8 V, 27 C, vpre 1.2 V),
 slow (ss, 1.62 V, -40 C, res and cap high, vpre 1.4 V) and fast (ff, 1.98 V, 125 C, res and cap low,
 vpre 1.0 V). Mismatch rows run 16 fixed seeds at each of their corners.
 
@@ -74,14 +74,82 @@ the QFG block bench at slow with vpre 1.0 V, where fg resets from 0.3 V away to 
 | wta8_nand | cells/wta8_nand.spice | lift = NAND of fb[7:0], steer = pre OR lift, steer_b, and the reset drivers rst, rst_b |
 | wta8_buffer | cells/wta8_buffer.spice | three tapered inverters from fb to win |
 | wta8_strobe | cells/wta8_strobe.spice | OR of win[7:0] and about 4 ns of delay (tt), giving decided |
-| wta8_channel | cells/wta8_channel.spice | mirror, steering, QFG cell and buffer of one channel, with wire loads |
-| wta8_core | cells/wta8_core.spice | eight channels, the NAND and the strobe, with wire loads |
+| wta8_channel | cells/wta8_channel.spice | mirror, steering, QFG cell and buffer of one channel |
+| wta8_core | cells/wta8_core.spice | eight channels, the NAND and the strobe; drawn by layout/wta8_core.tcl |
 | wta8_ctrl | rtl/wta8_ctrl.sv | controller, synthesisable SystemVerilog |
 
 Block figures come from the block decks under `benches/blocks/`, run one corner at a time with
 `make sim BENCH=qfg CORNER=tt` (no row reads them, so `signoff run` leaves them out). At tt the QFG cell regenerates in 12.7 ns from the fg crossing to fb, its kick on fg is 0.31 V
 and its lift step is 91 mV. The NAND takes 0.50 ns from fb to steer_b and the strobe 4.3 ns from win to
 decided.
+
+## Layout
+
+![wta8_core](doc/wta8_core.png)
+
+The core is drawn by one Magic script, `layout/wta8_core.tcl`, which `make layout` runs to write
+build/layout/wta8_core.gds. It places Magic's sky130 device generators and joins them with straight
+wires of its own. The MIM unit counts and the sizes of F, its pull-up and the first chain stage are
+variables at the top of the script, and the cells in cells/ must carry the same values.
+
+The eight channels stand in a row, all in the same orientation, and the NAND and the strobe stand at its
+right end. A channel is a column of four device rows. From the bottom these are the mirror at the input
+pin (the W=2 L=15 pair side by side), the steering switches, the x reset, the last chain nfet and the
+buffer, the second
+pull-up device with the starve source and the last chain pfet, and a top row with F, the starved stage
+and the fg devices. Each row sends its terminals down on m2 to a zone of m3 tracks below it, and m4
+risers join the zones. Every device has its own guard ring as its body tie. The nwells are at vdd except
+the fg reset pfet's, which is at vpre, and every substrate tap is on vss. The global lines (steer,
+steer_b, lift, rst, rst_b, vpre, the eight fb and eight win lines) run along the bottom of the row, on a
+1.6 um pitch, with each win line between two fb lines.
+
+Each channel's MIM array has 10 rows of the 3 x 3 um unit. fg is one met3 plate under the whole array
+and comes down on met3 alone, at the channel's right edge, to the fg devices. Column 0 holds C2, column 1
+C_lift at the bottom and C3 above it, column 2 the rest of C3 and columns 3 to 8 C1. A free position
+holds a dummy shorted to fg. The top plates of C1, C2 and C_lift leave downward on m5 across the ring,
+and C3 joins the ring above it. A ring of dummy units on vss runs around the eight arrays, with a dummy
+column at each end of the row.
+
+The steering gates of channel k are joined to steer and steer_b, and its fb and win to their global
+lines, by vias placed in the core's placement loop, so a per-channel slip is a small change there.
+
+| command | does |
+|---|---|
+| `make layout` | draws the core into build/layout |
+| `signoff run signoff/wta8_core.toml` | DRC in KLayout and Magic, LVS, extraction and the pattern deck on the extracted core |
+| `make layout-caps` | extracts the core and prints the capacitance on each channel's fg and x |
+| `make layout-png` | redraws doc/wta8_core.png |
+
+The core measures 503.9 x 156.6 um (0.079 mm2). DRC is clean in both decks and LVS matches 308 merged
+devices and 21 ports. The probed inner nets are labelled in the top cell under their flat names
+(xch0_fg, xch0_x, xch0_iout, xch0_xqfg_out, steer_b, lift and steer), because `signoff` rewrites a
+probe such as v(xdut.xch0.fg) to xdut.xch0_fg, and under a layout fault only labels name the nets.
+
+Extracted capacitance ("c"), summed over every coupling of the net:
+
+| net | each channel | spread over the eight | largest part |
+|---|---|---|---|
+| fg | 178.0 fF | 0.5 fF | 100 fF to x, parallel to C1; 63 fF to vss |
+| x | 125.7 fF | 0.0 fF | 100 fF to fg; 16 fF to vss |
+| F's output (out) | 5.5 fF | | |
+| fb | 65 to 101 fF | | the global line to the NAND |
+| steer, steer_b, lift | 163 to 177 fF | | the global lines |
+
+Each unit's top plate adds about 1.7 fF of edge coupling to its bottom plate in Magic's extraction,
+which accounts for most of the fg to x figure and 22 fF of the fg to vss figure.
+
+The pattern deck passes on the extracted core at every corner:
+
+| corner | errors | dead time (ns) | runner-up margin (mV) | decision time (ns) |
+|---|---|---|---|---|
+| tt | 0 | 24.0 | -6.4 | 253 |
+| slow | 0 | 34.5 | -5.6 | 364.5 |
+| fast | 0 | 18.5 | -10.7 | 178 |
+| hot | 0 | 27.0 | 22.1 | 415.5 |
+
+The dead time is two to three times the schematic's, because F's pull-up of about 0.5 uA must now
+charge the wiring on its output as well as the devices. The lift step still carries the runner-up back
+above V_trip at every corner.
 
 ## Ports of wta8_core
 
@@ -114,6 +182,7 @@ the right index or none, never a mixture of two indices.
 
 ```
 make demo      # the pattern through the whole circuit at tt: winner, index and decision time
+make layout    # the drawn core, build/layout/wta8_core.gds
 make test      # signoff run, whole, on each configuration in signoff/
 ```
 
