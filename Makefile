@@ -2,11 +2,15 @@
 
 BUILD   := build
 COSIM   := $(BUILD)/cosim/wta8_ctrl.vvp
+GDS     := $(BUILD)/layout/wta8_core.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LYP     := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 SCHEMATICS := wta8_mirror wta8_steer wta8_qfg wta8_nand wta8_buffer wta8_strobe
 
-.PHONY: all cosim lint demo test test-judge test-xschem xschem-check sim crossings clean
+.PHONY: all cosim layout layout-caps layout-png lint demo test test-judge test-caps test-xschem xschem-check sim crossings clean
 
 all: cosim
 
@@ -15,6 +19,20 @@ cosim: $(COSIM)
 $(COSIM): rtl/wta8_ctrl.sv benches/cosim/wta8_ctrl_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s wta8_ctrl_cosim -o $@ $^
+
+layout: $(GDS)
+
+$(GDS): layout/wta8_core.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wta8_core.tcl
+
+# extracted capacitance on fg and x of every channel
+layout-caps: $(GDS)
+	signoff extract signoff/wta8_core.toml wta8_core
+	tclsh scripts/layout_caps.tcl $(BUILD)/extracted/wta8_core.spice
+
+# picture of the drawn core
+layout-png: $(GDS)
+	$(PYTHON_EXE) scripts/core_png.py $(GDS) $(LYP) doc/wta8_core.png
 
 lint:
 	verilator --lint-only -Wall -Wno-DECLFILENAME rtl/wta8_ctrl.sv
@@ -46,7 +64,11 @@ xschem-check:
 test-xschem:
 	tclsh tests/xschem.tcl $(SCHEMATICS)
 
-test: cosim lint test-judge test-xschem xschem-check
+# the extracted-capacitance report against a netlist of known answer
+test-caps:
+	tclsh tests/layout_caps.tcl
+
+test: cosim layout lint test-judge test-caps test-xschem xschem-check
 	tclsh scripts/signoff_all.tcl $(CONFIGS)
 
 clean:
