@@ -1,8 +1,8 @@
 # wta8_core layout, drawn from Magic's sky130 device generators and straight wires
 
 # unit counts of the 3 x 3 um MIM unit
-set units_c1 60
-set units_c3 13
+set units_c1 74
+set units_c3 8
 set units_c2 4
 set units_lift 1
 
@@ -10,7 +10,7 @@ set units_lift 1
 set f_input_w 2
 set f_input_l 1
 set f_pullup_w 0.42
-set f_pullup_l 10
+set f_pullup_l 4
 set chain_n_w 0.42
 set chain_p_w 0.42
 set starve_l 8
