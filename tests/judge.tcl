@@ -59,7 +59,7 @@ derive missing_out_b {} {"Vout_b out_b 0 pwl(0 1.8 1.1647u" "*Vout_b out_b 0 pwl
 cd $work
 
 set new_figures {x_cross_v {0.504 0.003} iout_cross_v {0.600 0.003} droop_pct {15.6 0.5}
-    chain_switch_v {0.701 0.003} runner_out_v {0.45 0.003} out_margin_mv {251 3} lift_step_mv {38 3}}
+    chain_switch_v {0.700 0.003} runner_out_v {0.45 0.003} out_margin_mv {250 3} lift_step_mv {38 3}}
 set cases [list \
     known   [dict merge {errors 0 win_errors 0 ctrl_errors 0 winner 2 index 2 time_ns {300 0.5} dead_ns {8 0.5}
              margin_mv {20 1} vtrip_v {0.6 0.001} fg_min_v {0.25 0.001} x_min_v {0.45 0.001}} $new_figures] \
@@ -68,7 +68,7 @@ set cases [list \
     wrong   {errors 1 win_errors 1 ctrl_errors 1 dead_ns 999} \
     missing {} \
     scaled  {errors 0 x_cross_v {0.252 0.003} iout_cross_v {0.300 0.003} droop_pct {31.0 0.5}
-             chain_switch_v {0.351 0.003} runner_out_v {0.90 0.003} out_margin_mv {-549 3} lift_step_mv {76 3}} \
+             chain_switch_v {0.350 0.003} runner_out_v {0.90 0.003} out_margin_mv {-550 3} lift_step_mv {76 3}} \
     edge    {errors 0 chain_switch_v -1 lift_step_mv -999} \
     missing_iout {} \
     missing_out {} \

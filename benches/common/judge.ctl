@@ -10,11 +10,15 @@ let i_trip = floor(mean(probe_low) * total)
 let vtrip = v(ramp)[i_trip]
 
 * first chain stage's switching level, from the probe's out where its out_b falls
-let chain_high = v(xprobe.out_b) gt vhalf
+* out is steep there, so it is interpolated at out_b's crossing of vdd/2.
+let probe_out = v(xprobe.out)
+let probe_out_b = v(xprobe.out_b)
+let chain_high = probe_out_b gt vhalf
 let i_switch = floor(mean(chain_high) * total)
-let chain_switch_v = v(xprobe.out)[i_switch]
-if chain_high[0] eq 0
-  let chain_switch_v = -1
+let chain_switch_v = -1
+if (chain_high[0] gt 0) & (i_switch lt total)
+  let share = (probe_out_b[i_switch - 1] - vhalf) / (probe_out_b[i_switch - 1] - probe_out_b[i_switch])
+  let chain_switch_v = probe_out[i_switch - 1] + share * (probe_out[i_switch] - probe_out[i_switch - 1])
 end
 let vlift_low = 0.05 * v(vdd_core)[0]
 let vlift_high = 0.95 * v(vdd_core)[0]

@@ -4,7 +4,7 @@
 * Channel 5 is window 0.
 * At the last step above trip channel 5 has x 0.504 V and iout 0.600 V, and its fg slope falls 15.6%
 * from the first quarter of the ramp to the last; channel 2 has x 0.552 V, iout 0.744 V and 12.5%.
-* The runner-ups' F outputs peak at 0.30 and 0.45 V against a chain level of 0.701 V, and lift moves
+* The runner-ups' F outputs peak at 0.30 and 0.45 V against a chain level of 0.700 V, and lift moves
 * their fg by 76 and 38 mV.
 .include stub.spice
 
