@@ -2,11 +2,12 @@
 .subckt wta8_qfg x fg fb lift rst rst_b vpre vdd vss
 
 * coupling capacitors, one 20 fF MIM unit
-* 60 units: C1 about 1.2 pF, x to fg
-XC1 x fg sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=60 mult=60
-* 13 units: C3 sets C_eff near 0.40 pF with the gate load
+* 74 units: C1 about 1.5 pF, x to fg. x falls by (1 + C_fg/C1) times the fg ramp, so
+* this keeps the winner's iout near 0.57 V at the hot crossing, clear of the mirror's compliance.
+XC1 x fg sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=74 mult=74
+* 8 units: C_eff about 0.35 pF with the x and fg wiring, for 370 ns at hot
 * fg on the bottom plate, shared with C1, C2 and C_lift
-XC3 vss fg sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=13 mult=13
+XC3 vss fg sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=8 mult=8
 * 4 units: C2 latch kick under 0.45 V at fast
 XC2 fb fg sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=4 mult=4
 * 1 unit: lift step of tens of mV
@@ -15,10 +16,12 @@ XCL lift fg sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=1 mult=1
 * trip inverter
 * W/L 2 puts trip near 0.6 V, short L keeps triode Miller on out near 3 fF
 XMN out fg vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* two L=10 in series: 0.3 to 0.8 uA pull-up over corners, no bias branch
-XMP1 out vss pullup vdd sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* two L=4 in series: 0.8 to 2.2 uA pull-up over corners (1.4 uA at tt), no bias branch.
+* out must slew about 0.4 V into 3 fF to reach the first stage, so this current sets
+* most of the dead time (6 ns at tt, against 11 ns with two L=10).
+XMP1 out vss pullup vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * upper half of the pull-up stack
-XMP2 pullup vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP2 pullup vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * chain to fb
 * The first stage is current-starved, so it switches low (near 0.6 V at tt)
