@@ -70,7 +70,7 @@ the QFG block bench at slow with vpre 1.0 V, where fg resets from 0.3 V away to 
 |---|---|---|
 | wta8_mirror | cells/wta8_mirror.spice | self-cascode NMOS mirror, 1:1, bottom devices W=2 L=15 for 0.8% gain sigma |
 | wta8_steer | cells/wta8_steer.spice | two NMOS switches, iout to x (gate steer_b) and to vdd (gate steer) |
-| wta8_qfg | cells/wta8_qfg.spice | C1 1.19 pF, C3 0.26 pF, C2 79 fF and C_lift 20 fF from one 20 fF MIM unit; trip inverter F with an NMOS input and a long pfet pull-up; starved chain to fb; resets and pseudo-resistor |
+| wta8_qfg | cells/wta8_qfg.spice | C1 1.47 pF, C3 0.16 pF, C2 79 fF and C_lift 20 fF from one 20 fF MIM unit; trip inverter F with an NMOS input and a long pfet pull-up; starved chain to fb; resets and pseudo-resistor |
 | wta8_nand | cells/wta8_nand.spice | lift = NAND of fb[7:0], steer = pre OR lift, steer_b, and the reset drivers rst, rst_b |
 | wta8_buffer | cells/wta8_buffer.spice | three tapered inverters from fb to win |
 | wta8_strobe | cells/wta8_strobe.spice | OR of win[7:0] and about 4 ns of delay (tt), giving decided |
@@ -79,8 +79,8 @@ the QFG block bench at slow with vpre 1.0 V, where fg resets from 0.3 V away to 
 | wta8_ctrl | rtl/wta8_ctrl.sv | controller, synthesisable SystemVerilog |
 
 Block figures come from the block decks under `benches/blocks/`, run one corner at a time with
-`make sim BENCH=qfg CORNER=tt` (no row reads them, so `signoff run` leaves them out). At tt the QFG cell regenerates in 12.7 ns from the fg crossing to fb, its kick on fg is 0.31 V
-and its lift step is 91 mV. The NAND takes 0.50 ns from fb to steer_b and the strobe 4.3 ns from win to
+`make sim BENCH=qfg CORNER=tt` (no row reads them, so `signoff run` leaves them out). At tt the QFG cell regenerates in 6.8 ns from the fg crossing to fb, its kick on fg is 0.41 V
+and its lift step is 124 mV. The NAND takes 0.50 ns from fb to steer_b and the strobe 4.3 ns from win to
 decided.
 
 ## Ports of wta8_core
