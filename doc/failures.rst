@@ -56,3 +56,30 @@ Bench expectations written as ranges
   The power and leakage decks built their expected winner from ``vector(n) + k``, which counts up, so
   the power deck reported two errors in windows that the waveforms show correct. They use
   ``vector(n)*0 + k`` now.
+
+Hot corner over its limit
+  With the fourth corner (ff, 1.62 V, 125 C, capacitors high, vpre 1.4 V) and the wire loads that the
+  drawn core was expected to add (40 fF on x, 17 fF on fg), the decision deck at hot gave no decision by
+  500 ns: x fell to 0.40 V, the mirror's output followed it, and the ramp slowed. At tt the same loads
+  gave 302 ns, an 11 ns dead time and 8.6 mV of runner-up margin in the 5% case. V_trip falls by about
+  0.1 V from slow to hot, so V_dif and the ramp are largest there. Each attempt below was a copy of the
+  deck that ``signoff sim signoff/wta8.toml BENCH --corner C`` writes, with the QFG cell replaced,
+  run with ``ngspice -b``, schematic with the estimated loads.
+
+  1. C1 74 and C3 8 units with the pull-up of F as two L=5: hot 375.5 ns, resolution at tt with a
+     7.5 ns dead time and 10.7 mV of margin. The ramp is short enough, the dead time is not.
+  2. The starve pfet of the first chain stage at L=16 in place of 8: the stage's switching level fell
+     only 30 mV (0.69 to 0.66 V), dead time 7.5 ns, margin 10.4 mV. Dropped.
+  3. The first chain stage's nfet at W=0.84: dead time 8 ns, margin 8.8 mV. Its gate adds more load on
+     F's output than its lower switching level saves. Dropped.
+  4. F's input at W=1 L=2 in place of W=2 L=1, to raise V_ov and cut V_trip's drift with temperature:
+     the drift went from 96 to 104 mV, hot 348 ns, but V_dif fell at tt and the margin with it (3.8 mV,
+     dead time 8 ns). Dropped. No sizing of F was found that cuts the drift.
+  5. The pull-up of F as two L=4 (kept): hot 368.5 ns, resolution at tt with a 6.5 ns dead time and
+     11.0 mV of margin, core power 35.6 uW at tt. F's output carries about 2.8 fF, and slewing it by
+     about 0.4 V is most of what is left of the dead time.
+  6. The second chain pfet at W=0.84 or W=2 in place of 1.26: no change (6.5 ns, 11.0 and 10.9 mV).
+  7. The pull-up as two L=3.5: hot 364 ns, 6.5 ns, 11.6 mV, but 38.5 uW against the 40 uW row.
+     Dropped.
+  8. C1 at 66 or 84 units with attempt 5: hot 369.5 or 367 ns, iout at the crossing 0.555 or 0.595 V.
+     C1 hardly moves the decision time, so 74 units stay for the headroom of iout.
