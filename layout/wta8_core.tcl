@@ -68,8 +68,8 @@ proc via {kind x y} {
     }
 }
 
-proc label_at {text layer x y} {
-    pad $layer $x $y 0.4 0.4
+proc label_at {text layer x y {w 0.4} {h 0.4}} {
+    pad $layer $x $y $w $h
     box values [i $x] [i $y] [i $x] [i $y]
     label $text c $layer
 }
@@ -80,6 +80,7 @@ proc label_at {text layer x y} {
 # vertical m2 line: gate left of the drain, body right of the source.
 
 proc mos_half {type w l} {
+    if {$type eq "cluster"} { return [list [cluster_half] 2.15 0] }
     set gate_contact [expr {$type eq "p" ? 0.32 : 0.275}]
     list [expr {$l / 2.0 + 0.98}] [expr {$w / 2.0 + $gate_contact + 0.775}] $gate_contact
 }
@@ -107,6 +108,107 @@ proc mos {device xc yc} {
         b [list [expr {$xc + $sd + 0.5}] [expr {$yc - $ring_y}] [expr {$yc + $ring_y}]]
 }
 
+# Trip cluster: F, its pull-up and the starved first stage
+# The six devices share one nwell with one n tap and one p tap, without guard rings, so out stays on
+# li between the rows and out_b on a short m1 column. The pfet row lies below the nfet row.
+#   pfets: vdd | MP2 | pullup | MP1 | out    out_b | P1 | starve    starve | PS | vdd  ntap
+#   nfets:                 vss | MN | out    out_b | N1 | vss   ptap
+# P1 and N1 share one poly gate, contacted once on P1. MP1, MP2 and PS take their gates from the vss
+# bus under the pfet row. Xo is the x of out, yp the centre of the pfet row.
+
+proc fet {name type w l contact xc yd args} {
+    if {$type eq "p"} {
+        set gen sky130_fd_pr__pfet_01v8
+        set bw [expr {$l + 0.94}]
+        set below [dict create top 0.31 bottom 0.5 none 0.25]
+    } else {
+        set gen sky130_fd_pr__nfet_01v8
+        set bw [expr {$l + 0.58}]
+        set below [dict create top 0.13 bottom 0.44 none 0.13]
+    }
+    set topc [expr {$contact eq "top"}]
+    set botc [expr {$contact eq "bottom"}]
+    set x0 [expr {$xc - $bw / 2.0}]
+    set y0 [expr {$yd - $w / 2.0 - [dict get $below $contact]}]
+    box values [i $x0] [i $y0] [i $x0] [i $y0]
+    magic::gencell sky130::$gen $name w $w l $l nf 1 guard 0 topc $topc botc $botc {*}$args
+}
+
+proc tap {kind x y} {
+    pad ${kind}subdiff $x $y 0.41 0.41
+    pad ${kind}subdiffcont $x $y 0.17 0.17
+    via mcon $x $y
+}
+
+# half width; out lies cluster_left right of the left edge
+proc cluster_half {} {
+    global f_pullup_l starve_l
+    expr {(2 * ($f_pullup_l + 0.29) + 1.005 + 1.85 + $starve_l + 1.005) / 2.0}
+}
+proc cluster_left {} {
+    global f_pullup_l
+    expr {2 * ($f_pullup_l + 0.29) + 1.005}
+}
+
+proc cluster {xc yc} {
+    global f_input_w f_input_l f_pullup_w f_pullup_l chain_n_w chain_p_w starve_l cluster_out
+    set xo [expr {$xc - [cluster_half] + [cluster_left]}]
+    set yp [expr {$yc - 2.15 + 0.71}]
+    set xg [expr {$xo + 0.78}]
+    set gap_pull [expr {$f_pullup_l + 0.29}]
+
+    # pfet row
+    fet MP1 p $f_pullup_w $f_pullup_l bottom [expr {$xo - $f_pullup_l / 2.0 - 0.145}] $yp
+    fet MP2 p $f_pullup_w $f_pullup_l bottom [expr {$xo - $f_pullup_l / 2.0 - 0.145 - $gap_pull}] $yp
+    fet P1 p $chain_p_w 0.15 top $xg $yp viagate 0
+    set starve_x [expr {$xg + 0.78}]
+    set ps_x [expr {$starve_x + 0.145 + $starve_l / 2.0}]
+    fet PS p 0.42 $starve_l bottom $ps_x $yp
+    set vdd_left [expr {$xo - 2 * $gap_pull}]
+    set vdd_right [expr {$ps_x + $starve_l / 2.0 + 0.145}]
+    set ntap_x [expr {$vdd_right + 0.62}]
+    set ntap_left [expr {$vdd_left - 0.62}]
+    tap n $ntap_x $yp
+    tap n $ntap_left $yp
+    rect li $vdd_right [expr {$yp - 0.085}] [expr {$ntap_x + 0.165}] [expr {$yp + 0.085}]
+    rect li [expr {$ntap_left - 0.165}] [expr {$yp - 0.085}] $vdd_left [expr {$yp + 0.085}]
+    rect nwell [expr {$ntap_left - 0.385}] [expr {$yp - 0.71}] [expr {$ntap_x + 0.385}] [expr {$yp + 0.71}]
+    wire m1 0.23 [expr {$xg + 0.22}] $yp $starve_x $yp
+
+    # vss bus: pull-up and starve gates
+    set bus_y [expr {$yp - 0.53}]
+    wire m1 0.23 [expr {$vdd_left + 0.145}] $bus_y [expr {$vdd_right - 0.145}] $bus_y
+
+    # nfet row
+    set yn [expr {$yp + 1.06 + $f_input_w / 2.0}]
+    set yn1 [expr {$yp + 1.06 + $chain_n_w / 2.0}]
+    set mn_x [expr {$xo - $f_input_l / 2.0 - 0.145}]
+    fet MN n $f_input_w $f_input_l top $mn_x $yn
+    fet N1 n $chain_n_w 0.15 none $xg $yn1
+    set mn_vss [expr {$mn_x - $f_input_l / 2.0 - 0.145}]
+    wire m1 0.23 $mn_vss $bus_y $mn_vss [expr {$yn - $f_input_w / 2.0 + 0.2}]
+    set ptap_x [expr {$xo + 2.4}]
+    tap p $ptap_x $yn1
+    rect li [expr {$xo + 0.915}] [expr {$yn1 - 0.085}] $ptap_x [expr {$yn1 + 0.085}]
+    wire m1 0.23 $ptap_x $bus_y $ptap_x $yn1
+
+    # out on li: drains of MP1 and MN, jog to the shared gate of P1 and N1
+    rect li [expr {$xo - 0.085}] [expr {$yp + 0.1}] [expr {$xo + 0.085}] [expr {$yp + 1.2}]
+    rect li [expr {$xo - 0.085}] [expr {$yp + 0.445}] [expr {$xg + 0.165}] [expr {$yp + 0.615}]
+    rect poly [expr {$xg - 0.075}] [expr {$yp + 0.6}] [expr {$xg + 0.075}] [expr {$yp + 1.0}]
+    set cluster_out [list $xo [expr {$yp + 0.85}]]
+
+    # out_b on m1: drains of P1 and N1
+    wire m1 0.23 [expr {$xo + 0.56}] [expr {$yp - 0.1}] [expr {$xo + 0.56}] [expr {$yn1 + 0.1}]
+
+    list \
+        vss [list [expr {$xo - 3.0}] $bus_y] \
+        vdd [list $vdd_left $yp] \
+        vdd [list $vdd_right $yp] \
+        out_b [list [expr {$xo + 0.56}] $yp] \
+        fg [list $mn_x [expr {$yn + $f_input_w / 2.0 + 0.275}]]
+}
+
 # Rows of devices over zones of m3 tracks. Devices stand on the zone below their row, and the nets in
 # close_nets take the tracks nearest to it. Each row sends its terminals down to the zone below it,
 # one track per net; nets used in more than one zone, or outside the cell, get an m4 riser.
@@ -121,6 +223,10 @@ proc build_rows {rows x0 y0} {
         foreach device $row {
             lassign $device name type w l d g s b exits
             if {$name eq "gap"} continue
+            if {$name eq "cluster"} {
+                foreach net {vss vdd out_b} { if {[lsearch $nets $net] < 0} { lappend nets $net } }
+                continue
+            }
             foreach term {d g s b} net [list $d $g $s $b] {
                 if {[lsearch $exits $term] < 0 && [lsearch $nets $net] < 0} { lappend nets $net }
             }
@@ -158,6 +264,22 @@ proc build_rows {rows x0 y0} {
             set half_x [lindex [mos_half $type $w $l] 0]
             set xc [expr {$x + $half_x}]
             set yc [expr {$y + 0.8 + [lindex [mos_half $type $w $l] 1]}]
+            if {$name eq "cluster"} {
+                foreach {net pin} [cluster $xc $yc] {
+                    lassign $pin px py
+                    via v1 $px $py
+                    if {$net eq "fg"} {
+                        lappend up($net) $px $py
+                    } else {
+                        set ty [lindex $tracks($zone,$net) 0]
+                        wire m2 0.2 $px $ty $px $py
+                        via v2 $px $ty
+                        lappend tracks($zone,$net) $px
+                    }
+                }
+                set x [expr {$xc + $half_x + $device_gap}]
+                continue
+            }
             set pins [mos $device $xc $yc]
             foreach term {d g s b} net [list $d $g $s $b] {
                 lassign [dict get $pins $term] px py_low py_high
@@ -283,6 +405,7 @@ set channel_rows [list \
         {S2 n 0.42 0.3 vdd gate_away iout vss} \
         {RX p 1 0.15 x rst_b vdd vdd} \
         {N3 n 2 0.15 fb out_buf vss vss} \
+        {P3 p 1 0.15 fb out_buf vdd vdd} \
         {B1 p 0.42 0.18 fb_b fb vdd vdd} \
         {B2 n 0.42 0.15 fb_b fb vss vss} \
         {B3 p 1 0.18 win_b fb_b vdd vdd} \
@@ -290,15 +413,8 @@ set channel_rows [list \
         {B5 p 2 0.18 win win_b vdd vdd} \
         {B6 n 1 0.15 win win_b vss vss}] \
     [list \
-        [list MP2 p $f_pullup_w $f_pullup_l pullup vss vdd vdd] \
-        [list PS p 0.42 $starve_l starve vss vdd vdd] \
-        {P3 p 1 0.15 fb out_buf vdd vdd}] \
-    [list \
         {gap fill} \
-        [list MP1 p $f_pullup_w $f_pullup_l pullup vss out vdd] \
-        [list MN n $f_input_w $f_input_l out fg vss vss g] \
-        [list N1 n $chain_n_w 0.15 out_b out vss vss] \
-        [list P1 p $chain_p_w 0.15 out_b out starve vdd] \
+        {cluster cluster 0 0} \
         {N2 n 0.42 0.15 out_buf out_b vss vss} \
         {P2 p 1.26 0.15 out_buf out_b vdd vdd} \
         {RN n 1 0.15 fg rst vpre vss d} \
@@ -425,7 +541,7 @@ foreach net {lift vss vdd vpre rst rst_b} {
 via v3 $vss_x $exit_y
 array set channel_x [array get riser_x]
 set tracks_iout $tracks(0,iout)
-set tracks_out $tracks(3,out)
+set channel_out $cluster_out
 set channel_fg_y $fg_y
 set channel_top [expr {$top_y + 1.7}]
 save wta8_channel
@@ -557,7 +673,7 @@ for {set k 0} {$k < 8} {incr k} {
     label_at xch${k}_x m4 [expr {$x + $channel_x(x)}] [expr {$exit_y - 1.2}]
     label_at xch${k}_fg m3 [expr {$x + $stem_x}] $channel_fg_y
     label_at xch${k}_iout m4 [expr {$x + $channel_x(iout)}] [lindex $tracks_iout 0]
-    label_at xch${k}_xqfg_out m3 [expr {$x + [lindex $tracks_out 1]}] [lindex $tracks_out 0]
+    label_at xch${k}_xqfg_out li [expr {$x + [lindex $channel_out 0]}] [lindex $channel_out 1] 0.17 0.3
 }
 set row_end [expr {$row_x0 + 8 * $channel_w}]
 
