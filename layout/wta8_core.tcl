@@ -315,8 +315,8 @@ proc build_rows {rows x0 y0} {
 }
 
 # m4 risers: riser_x(net) is given or taken from the next free slot, and each riser reaches every
-# track of its net, plus the extra heights in reach(net)
-proc build_risers {slot_x0 slot_x1 fixed reach} {
+# track of its net, plus the extra heights in reach(net). Free slots keep 2 um from the nets in wide.
+proc build_risers {slot_x0 slot_x1 fixed reach {wide {}}} {
     global tracks riser_pitch riser_x
     set ys {}
     foreach key [array names tracks] {
@@ -333,7 +333,10 @@ proc build_risers {slot_x0 slot_x1 fixed reach} {
         } else {
             while {1} {
                 set clear 1
-                dict for {other ox} $fixed { if {abs($ox - $slot) < 0.9} { set clear 0 } }
+                dict for {other ox} $fixed {
+                    set room [expr {$other in $wide ? 2.0 : 0.9}]
+                    if {abs($ox - $slot) < $room} { set clear 0 }
+                }
                 if {$clear} break
                 set slot [expr {$slot + $riser_pitch}]
             }
@@ -378,16 +381,28 @@ proc dummy {x y} {
     rect m4 [expr {$x + 0.5}] [expr {$y - 0.25}] [expr {$x + 2.0}] [expr {$y + 0.25}]
 }
 
-# global lines along the bottom of the row, away from fg
-# Each win line lies between two fb lines, so a winner's falling fb never couples into a loser's fb.
-set global_nets {win0 fb0 win1 fb1 win2 fb2 win3 fb3 win4 fb4 win5 fb5 win6 fb6 win7 fb7
-    steer steer_b lift rst rst_b vpre pre decided vdd vss}
+# global lines along the bottom of the row, away from fg, listed upward with the pitch below each
+# The NAND stands between channels 3 and 4, so fb k and fb 7-k share one line on either side of it.
+# steer, steer_b and lift lie nearest the channels on a wide pitch: the dead time is their charging.
+set global_lines {
+    vss 0 vdd 1.6 decided 1.6 pre 1.6
+    win0 1.6 win1 1.6 win2 1.6 win3 1.6 win4 1.6 win5 1.6 win6 1.6 win7 1.6
+    fb0 2.4 fb1 2.4 fb2 2.4 fb3 2.4 vpre 2.4 rst 1.6 rst_b 1.6
+    lift 4.0 steer_b 4.0 steer 4.0}
+set global_nets {}
 set gy 0.8
-foreach net $global_nets {
+foreach {net pitch} $global_lines {
+    set gy [expr {$gy + $pitch}]
     set global_y($net) $gy
-    set gy [expr {$gy + $global_pitch}]
+    lappend global_nets $net
 }
-set global_top [expr {$gy + 0.6}]
+for {set k 4} {$k < 8} {incr k} {
+    set global_y(fb$k) $global_y(fb[expr {7 - $k}])
+    lappend global_nets fb$k
+}
+set global_top [expr {$gy + 2.4}]
+set fb_low [tcl::mathfunc::min {*}[lmap k {0 1 2 3} {set global_y(fb$k)}]]
+set fb_high [tcl::mathfunc::max {*}[lmap k {0 1 2 3} {set global_y(fb$k)}]]
 
 # channel
 # One column per channel: mirror at the input pin, steering switches, F and its chain, the buffer,
@@ -520,21 +535,23 @@ set fixed [dict create \
     fb [expr {[column_x 0] + $top_x}] \
     lift [expr {[column_x 1] + $top_x}] \
     x [expr {[column_x $first_x] + $top_x}] \
-    vss $vss_x]
+    vss $vss_x \
+    gate_away 10.0 \
+    gate_integrate 12.2]
 set reach [dict create \
-    fb [list $exit_y [expr {$global_y(fb0) - 0.3}] [expr {$global_y(fb7) + 0.3}]] \
+    fb [list $exit_y [expr {$fb_low - 0.3}] [expr {$fb_high + 0.3}]] \
     lift [list $exit_y $global_y(lift)] \
     x [list $exit_y] \
     vss [list $exit_y $global_y(vss)] \
     win [list [expr {$global_y(win0) - 0.3}] [expr {$global_y(win7) + 0.3}]] \
-    gate_integrate [list [expr {$global_y(steer) - 0.3}] [expr {$global_y(steer_b) + 0.3}]] \
-    gate_away [list [expr {$global_y(steer) - 0.3}] [expr {$global_y(steer_b) + 0.3}]] \
+    gate_integrate [list [expr {$global_y(steer_b) - 0.3}] [expr {$global_y(steer) + 0.3}]] \
+    gate_away [list [expr {$global_y(steer_b) - 0.3}] [expr {$global_y(steer) + 0.3}]] \
     iin [list 0] \
     vdd [list $global_y(vdd)] \
     vpre [list $global_y(vpre)] \
     rst [list $global_y(rst)] \
     rst_b [list $global_y(rst_b)]]
-build_risers 9.0 [expr {[tcl::mathfunc::min {*}$fg_xs] - 1.5}] $fixed $reach
+build_risers 9.0 [expr {[tcl::mathfunc::min {*}$fg_xs] - 1.5}] $fixed $reach {gate_away gate_integrate}
 foreach net {lift vss vdd vpre rst rst_b} {
     via v3 $riser_x($net) $global_y($net)
 }
@@ -550,7 +567,7 @@ save wta8_channel
 # Both stand right of the row, over the global lines, and reach them through their own risers.
 
 proc logic_block {cell rows globals} {
-    global tracks up riser_x global_top global_y
+    global tracks up riser_x global_top global_y block_riser
     load $cell
     array unset tracks
     array unset up
@@ -559,7 +576,10 @@ proc logic_block {cell rows globals} {
     set reach [dict create]
     foreach net $globals { dict set reach $net [list $global_y($net)] }
     build_risers 1.0 100 {} $reach
-    foreach net $globals { via v3 $riser_x($net) $global_y($net) }
+    foreach net $globals {
+        via v3 $riser_x($net) $global_y($net)
+        set block_riser($cell,$net) $riser_x($net)
+    }
     select top cell
     set width [expr {[lindex [box values] 2] / 200.0}]
     save $cell
@@ -657,8 +677,19 @@ proc place {cell name x} {
     getcell $cell child 0 0 parent [i $x] 0
     identify $name
 }
+
+# two groups of four channels, each with its own dummy ring, and the NAND between them
+set group_w [expr {4 * $channel_w}]
+set nand_x [expr {$row_x0 + $group_w + $array_x0 + 4.5}]
+set group_x(0) $row_x0
+set group_x(1) [expr {$nand_x + $nand_w + 4.5 - $array_x0 + 6.1}]
+proc channel_at {k} {
+    global group_x channel_w
+    expr {$group_x([expr {$k / 4}]) + ($k % 4) * $channel_w}
+}
+
 for {set k 0} {$k < 8} {incr k} {
-    set x [expr {$row_x0 + $k * $channel_w}]
+    set x [channel_at $k]
     place wta8_channel xch$k $x
 
     # steering gates, feedback and output of channel k
@@ -675,40 +706,59 @@ for {set k 0} {$k < 8} {incr k} {
     label_at xch${k}_iout m4 [expr {$x + $channel_x(iout)}] [lindex $tracks_iout 0]
     label_at xch${k}_xqfg_out li [expr {$x + [lindex $channel_out 0]}] [lindex $channel_out 1] 0.17 0.3
 }
-set row_end [expr {$row_x0 + 8 * $channel_w}]
 
-# dummy column at each end of the row, joined to the ring rows
-set end_left [expr {$row_x0 + $array_x0 - 6.1}]
-set end_right [expr {$row_end + $array_x0}]
-foreach x [list $end_left $end_right] {
-    dummy $x $bottom_y
-    dummy $x $top_y
-    for {set r 0} {$r < $cap_rows} {incr r} { dummy $x [expr {$row0_y + $r * $cap_dy}] }
-    rect m3 [expr {$x - 2.43}] [expr {$bottom_y - 1.7}] [expr {$x + 2.43}] [expr {$top_y + 1.7}]
+# dummy column at each end of each group, joined to the ring rows
+foreach g {0 1} {
+    set end_left [expr {$group_x($g) + $array_x0 - 6.1}]
+    set end_right [expr {$group_x($g) + $group_w + $array_x0}]
+    foreach x [list $end_left $end_right] {
+        dummy $x $bottom_y
+        dummy $x $top_y
+        for {set r 0} {$r < $cap_rows} {incr r} { dummy $x [expr {$row0_y + $r * $cap_dy}] }
+        rect m3 [expr {$x - 2.43}] [expr {$bottom_y - 1.7}] [expr {$x + 2.43}] [expr {$top_y + 1.7}]
+    }
+    rect m3 [expr {$end_left - 2.43}] [expr {$top_y - 1.7}] [expr {$end_right + 2.43}] [expr {$top_y + 1.7}]
+    rect m3 $end_left [expr {$bottom_y - 1.7}] [expr {$group_x($g) + $array_x0}] [expr {$bottom_y + 1.7}]
 }
-rect m3 [expr {$end_left - 2.43}] [expr {$top_y - 1.7}] [expr {$end_right + 2.43}] [expr {$top_y + 1.7}]
-rect m3 $end_left [expr {$bottom_y - 1.7}] [expr {$row_x0 + $array_x0}] [expr {$bottom_y + 1.7}]
+set row_end [expr {$group_x(1) + $group_w + $array_x0}]
 
 # NAND and strobe
-set nand_x [expr {$end_right + 4.5}]
-set strobe_x [expr {$nand_x + $nand_w + 2.0}]
+set strobe_x [expr {$row_end + 4.5}]
 place wta8_nand_block xnand $nand_x
 place wta8_strobe_block xstrobe $strobe_x
 set core_w [expr {$strobe_x + $strobe_w + 0.5}]
 
 # global lines and ports
-foreach net $global_nets {
-    set x0 0.5
+# Each line runs only as far as its last tap. Ports are labelled at the left end of their line.
+proc line_span {net} {
+    global channel_x nand_x strobe_x block_riser core_w
+    set xs {}
     if {[regexp {^(fb|win)([0-7])$} $net -> kind k]} {
-        set x0 [expr {$row_x0 + $k * $channel_w + $channel_x($kind) - 0.5}]
+        lappend xs [expr {[channel_at $k] + $channel_x($kind)}]
+    } elseif {[info exists channel_x($net)]} {
+        lappend xs [expr {[channel_at 0] + $channel_x($net)}] [expr {[channel_at 7] + $channel_x($net)}]
     }
-    wire m3 0.4 $x0 $global_y($net) [expr {$core_w - 0.5}] $global_y($net)
+    if {[info exists block_riser(wta8_nand_block,$net)]} {
+        lappend xs [expr {$nand_x + $block_riser(wta8_nand_block,$net)}]
+    }
+    if {[info exists block_riser(wta8_strobe_block,$net)]} {
+        lappend xs [expr {$strobe_x + $block_riser(wta8_strobe_block,$net)}]
+    }
+    if {$net in {vdd vss vpre pre decided}} { lappend xs 0.8 [expr {$core_w - 0.8}] }
+    list [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+}
+set channel_x(steer) $channel_x(gate_away)
+set channel_x(steer_b) $channel_x(gate_integrate)
+foreach net $global_nets {
+    lassign [line_span $net] x0 x1
+    wire m3 0.4 $x0 $global_y($net) $x1 $global_y($net)
+    set line_left($net) $x0
 }
 foreach net {vdd vss vpre pre decided steer steer_b lift} {
-    label_at $net m3 1.0 $global_y($net)
+    label_at $net m3 [expr {$line_left($net) + 0.5}] $global_y($net)
 }
 for {set k 0} {$k < 8} {incr k} {
-    label_at win$k m3 [expr {$row_x0 + $k * $channel_w + $channel_x(win)}] $global_y(win$k)
+    label_at win$k m3 [expr {[channel_at $k] + $channel_x(win)}] $global_y(win$k)
 }
 
 select top cell
