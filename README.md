@@ -121,23 +121,31 @@ build/layout/wta8_core.gds. It places Magic's sky130 device generators and joins
 wires of its own. The MIM unit counts and the sizes of F, its pull-up and the first chain stage are
 variables at the top of the script, and the cells in cells/ must carry the same values.
 
-The eight channels stand in a row, all in the same orientation, and the NAND and the strobe stand at its
-right end. A channel is a column of four device rows. From the bottom these are the mirror at the input
-pin (the W=2 L=15 pair side by side), the steering switches, the x reset, the last chain nfet and the
-buffer, the second
-pull-up device with the starve source and the last chain pfet, and a top row with F, the starved stage
-and the fg devices. Each row sends its terminals down on m2 to a zone of m3 tracks below it, and m4
-risers join the zones. Every device has its own guard ring as its body tie. The nwells are at vdd except
-the fg reset pfet's, which is at vpre, and every substrate tap is on vss. The global lines (steer,
-steer_b, lift, rst, rst_b, vpre, the eight fb and eight win lines) run along the bottom of the row, on a
-1.6 um pitch, with each win line between two fb lines.
+The eight channels stand in a row, all in the same orientation, in two groups of four with the NAND
+between channels 3 and 4 and the strobe at the right end. A channel is a column of three device rows.
+From the bottom these are the mirror at the input pin (the W=2 L=15 pair side by side), then the
+steering switches, the x reset, the last chain stage and the buffer, and a top row with the trip
+cluster, the second chain stage and the fg devices. Each row sends its terminals down on m2 to a zone
+of m3 tracks below it, and m4 risers join the zones. The nwells are at vdd except the fg reset pfet's,
+which is at vpre, and every substrate tap is on vss.
+
+The trip cluster holds F, its pull-up and the starved first stage (MN, MP1, MP2, N1, P1 and PS) without
+guard rings. Its pfets lie in one nwell with an n tap at each end, MP1 and MP2 share their middle
+diffusion, and the nfets above them share one p tap. P1 and N1 have one poly gate, so F's output out
+runs on li alone from the drains of MP1 and MN to that gate, and out_b is a short m1 column. Every other
+device has its own guard ring as its body tie.
+
+The global lines run along the bottom of the row, each only as far as its last tap. Because the NAND
+stands in the middle, fb k and fb 7-k share one line on either side of it. steer, steer_b and lift lie
+nearest the channels on a 4 um pitch, the fb lines on 2.4 um and the rest on 1.6 um. The risers of the
+two steering gates keep 2 um from their neighbours.
 
 Each channel's MIM array has 10 rows of the 3 x 3 um unit. fg is one met3 plate under the whole array
 and comes down on met3 alone, at the channel's right edge, to the fg devices. Column 0 holds C2, column 1
 C_lift at the bottom and C3 above it, column 2 the rest of C3 and columns 3 to 8 C1. A free position
 holds a dummy shorted to fg. The top plates of C1, C2 and C_lift leave downward on m5 across the ring,
-and C3 joins the ring above it. A ring of dummy units on vss runs around the eight arrays, with a dummy
-column at each end of the row.
+and C3 joins the ring above it. A ring of dummy units on vss runs around each group of four arrays, with
+a dummy column at each end of the group.
 
 The steering gates of channel k are joined to steer and steer_b, and its fb and win to their global
 lines, by vias placed in the core's placement loop, so a per-channel slip is a small change there.
@@ -149,36 +157,42 @@ lines, by vias placed in the core's placement loop, so a per-channel slip is a s
 | `make layout-caps` | extracts the core and prints the capacitance on each channel's fg and x |
 | `make layout-png` | redraws doc/wta8_core.png |
 
-The core measures 503.9 x 156.6 um (0.079 mm2). DRC is clean in both decks and LVS matches 308 merged
+The core measures 561.8 x 149.6 um (0.084 mm2). DRC is clean in both decks and LVS matches 308 merged
 devices and 21 ports. The probed inner nets are labelled in the top cell under their flat names
 (xch0_fg, xch0_x, xch0_iout, xch0_xqfg_out, steer_b, lift and steer), because `signoff` rewrites a
 probe such as v(xdut.xch0.fg) to xdut.xch0_fg, and under a layout fault only labels name the nets.
 
-Extracted capacitance ("c"), summed over every coupling of the net:
+The capacitances below come from the extracted layout (`make layout-caps`, which writes
+build/extracted/wta8_core.spice), summed over every coupling of the net. Device capacitance is not
+included, because the models carry it.
 
 | net | each channel | spread over the eight | largest part |
 |---|---|---|---|
-| fg | 178.0 fF | 0.5 fF | 100 fF to x, parallel to C1; 63 fF to vss |
-| x | 125.7 fF | 0.0 fF | 100 fF to fg; 16 fF to vss |
-| F's output (out) | 5.5 fF | | |
-| fb | 65 to 101 fF | | the global line to the NAND |
-| steer, steer_b, lift | 163 to 177 fF | | the global lines |
+| fg | 194.4 to 194.9 fF | 0.55 fF | 123 fF to x, parallel to C1; 57 to 59 fF to vss |
+| x | 149.2 fF | 0.0 fF | 123 fF to fg; 18 fF to vss |
+| F's output (out) | 1.0 fF | | 0.5 fF to vss |
+| out_b | 5.2 fF | | 2.1 fF to vss, 1.5 fF to rst_b |
+| fb | 48 to 65 fF | | the line to the NAND |
+| steer, steer_b | 121, 120 fF | | the line, 24 fF between the two |
+| lift | 136 fF | | 61 fF to vss, mostly the risers from C_lift |
 
 Each unit's top plate adds about 1.7 fF of edge coupling to its bottom plate in Magic's extraction,
-which accounts for most of the fg to x figure and 22 fF of the fg to vss figure.
+which accounts for most of the fg to x figure and about 22 fF of the fg to vss figure.
 
-The pattern deck passes on the extracted core at every corner:
+The pattern deck passes on the extracted core at every corner (`signoff run signoff/wta8_core.toml`):
 
 | corner | errors | dead time (ns) | runner-up margin (mV) | decision time (ns) |
 |---|---|---|---|---|
-| tt | 0 | 24.0 | -6.4 | 253 |
-| slow | 0 | 34.5 | -5.6 | 364.5 |
-| fast | 0 | 18.5 | -10.7 | 178 |
-| hot | 0 | 27.0 | 22.1 | 415.5 |
+| tt | 0 | 9.0 | 27.5 | 181.5 |
+| slow | 0 | 5.5 | 58.1 | 260 |
+| fast | 0 | 7.5 | 15.0 | 125 |
+| hot | 0 | 9.5 | 53.3 | 295 |
 
-The dead time is two to three times the schematic's, because F's pull-up of about 0.5 uA must now
-charge the wiring on its output as well as the devices. The lift step still carries the runner-up back
-above V_trip at every corner.
+The decks of signoff/wta8.toml give at tt (`signoff sim signoff/wta8.toml decision resolution --corner tt`)
+a dead time of 9 ns and a decision time of 255 ns for the decision case, and a dead time of 10.5 ns with
+a runner-up margin of 6.5 mV for the 5% resolution case. The decision case at hot takes 421.5 ns.
+Most of the dead time is still F's regeneration, in which the pull-up of about 1.4 uA charges the
+devices on out and then the starved stage discharges out_b.
 
 ## Ports of wta8_core
 
