@@ -68,8 +68,8 @@ proc via {kind x y} {
     }
 }
 
-proc label_at {text layer x y} {
-    pad $layer $x $y 0.4 0.4
+proc label_at {text layer x y {w 0.4} {h 0.4}} {
+    pad $layer $x $y $w $h
     box values [i $x] [i $y] [i $x] [i $y]
     label $text c $layer
 }
@@ -80,6 +80,7 @@ proc label_at {text layer x y} {
 # vertical m2 line: gate left of the drain, body right of the source.
 
 proc mos_half {type w l} {
+    if {$type eq "cluster"} { return [list [cluster_half] 2.15 0] }
     set gate_contact [expr {$type eq "p" ? 0.32 : 0.275}]
     list [expr {$l / 2.0 + 0.98}] [expr {$w / 2.0 + $gate_contact + 0.775}] $gate_contact
 }
@@ -107,6 +108,107 @@ proc mos {device xc yc} {
         b [list [expr {$xc + $sd + 0.5}] [expr {$yc - $ring_y}] [expr {$yc + $ring_y}]]
 }
 
+# Trip cluster: F, its pull-up and the starved first stage
+# The six devices share one nwell with one n tap and one p tap, without guard rings, so out stays on
+# li between the rows and out_b on a short m1 column. The pfet row lies below the nfet row.
+#   pfets: vdd | MP2 | pullup | MP1 | out    out_b | P1 | starve    starve | PS | vdd  ntap
+#   nfets:                 vss | MN | out    out_b | N1 | vss   ptap
+# P1 and N1 share one poly gate, contacted once on P1. MP1, MP2 and PS take their gates from the vss
+# bus under the pfet row. Xo is the x of out, yp the centre of the pfet row.
+
+proc fet {name type w l contact xc yd args} {
+    if {$type eq "p"} {
+        set gen sky130_fd_pr__pfet_01v8
+        set bw [expr {$l + 0.94}]
+        set below [dict create top 0.31 bottom 0.5 none 0.25]
+    } else {
+        set gen sky130_fd_pr__nfet_01v8
+        set bw [expr {$l + 0.58}]
+        set below [dict create top 0.13 bottom 0.44 none 0.13]
+    }
+    set topc [expr {$contact eq "top"}]
+    set botc [expr {$contact eq "bottom"}]
+    set x0 [expr {$xc - $bw / 2.0}]
+    set y0 [expr {$yd - $w / 2.0 - [dict get $below $contact]}]
+    box values [i $x0] [i $y0] [i $x0] [i $y0]
+    magic::gencell sky130::$gen $name w $w l $l nf 1 guard 0 topc $topc botc $botc {*}$args
+}
+
+proc tap {kind x y} {
+    pad ${kind}subdiff $x $y 0.41 0.41
+    pad ${kind}subdiffcont $x $y 0.17 0.17
+    via mcon $x $y
+}
+
+# half width; out lies cluster_left right of the left edge
+proc cluster_half {} {
+    global f_pullup_l starve_l
+    expr {(2 * ($f_pullup_l + 0.29) + 1.005 + 1.85 + $starve_l + 1.005) / 2.0}
+}
+proc cluster_left {} {
+    global f_pullup_l
+    expr {2 * ($f_pullup_l + 0.29) + 1.005}
+}
+
+proc cluster {xc yc} {
+    global f_input_w f_input_l f_pullup_w f_pullup_l chain_n_w chain_p_w starve_l cluster_out
+    set xo [expr {$xc - [cluster_half] + [cluster_left]}]
+    set yp [expr {$yc - 2.15 + 0.71}]
+    set xg [expr {$xo + 0.78}]
+    set gap_pull [expr {$f_pullup_l + 0.29}]
+
+    # pfet row
+    fet MP1 p $f_pullup_w $f_pullup_l bottom [expr {$xo - $f_pullup_l / 2.0 - 0.145}] $yp
+    fet MP2 p $f_pullup_w $f_pullup_l bottom [expr {$xo - $f_pullup_l / 2.0 - 0.145 - $gap_pull}] $yp
+    fet P1 p $chain_p_w 0.15 top $xg $yp viagate 0
+    set starve_x [expr {$xg + 0.78}]
+    set ps_x [expr {$starve_x + 0.145 + $starve_l / 2.0}]
+    fet PS p 0.42 $starve_l bottom $ps_x $yp
+    set vdd_left [expr {$xo - 2 * $gap_pull}]
+    set vdd_right [expr {$ps_x + $starve_l / 2.0 + 0.145}]
+    set ntap_x [expr {$vdd_right + 0.62}]
+    set ntap_left [expr {$vdd_left - 0.62}]
+    tap n $ntap_x $yp
+    tap n $ntap_left $yp
+    rect li $vdd_right [expr {$yp - 0.085}] [expr {$ntap_x + 0.165}] [expr {$yp + 0.085}]
+    rect li [expr {$ntap_left - 0.165}] [expr {$yp - 0.085}] $vdd_left [expr {$yp + 0.085}]
+    rect nwell [expr {$ntap_left - 0.385}] [expr {$yp - 0.71}] [expr {$ntap_x + 0.385}] [expr {$yp + 0.71}]
+    wire m1 0.23 [expr {$xg + 0.22}] $yp $starve_x $yp
+
+    # vss bus: pull-up and starve gates
+    set bus_y [expr {$yp - 0.53}]
+    wire m1 0.23 [expr {$vdd_left + 0.145}] $bus_y [expr {$vdd_right - 0.145}] $bus_y
+
+    # nfet row
+    set yn [expr {$yp + 1.06 + $f_input_w / 2.0}]
+    set yn1 [expr {$yp + 1.06 + $chain_n_w / 2.0}]
+    set mn_x [expr {$xo - $f_input_l / 2.0 - 0.145}]
+    fet MN n $f_input_w $f_input_l top $mn_x $yn
+    fet N1 n $chain_n_w 0.15 none $xg $yn1
+    set mn_vss [expr {$mn_x - $f_input_l / 2.0 - 0.145}]
+    wire m1 0.23 $mn_vss $bus_y $mn_vss [expr {$yn - $f_input_w / 2.0 + 0.2}]
+    set ptap_x [expr {$xo + 2.4}]
+    tap p $ptap_x $yn1
+    rect li [expr {$xo + 0.915}] [expr {$yn1 - 0.085}] $ptap_x [expr {$yn1 + 0.085}]
+    wire m1 0.23 $ptap_x $bus_y $ptap_x $yn1
+
+    # out on li: drains of MP1 and MN, jog to the shared gate of P1 and N1
+    rect li [expr {$xo - 0.085}] [expr {$yp + 0.1}] [expr {$xo + 0.085}] [expr {$yp + 1.2}]
+    rect li [expr {$xo - 0.085}] [expr {$yp + 0.445}] [expr {$xg + 0.165}] [expr {$yp + 0.615}]
+    rect poly [expr {$xg - 0.075}] [expr {$yp + 0.6}] [expr {$xg + 0.075}] [expr {$yp + 1.0}]
+    set cluster_out [list $xo [expr {$yp + 0.85}]]
+
+    # out_b on m1: drains of P1 and N1
+    wire m1 0.23 [expr {$xo + 0.56}] [expr {$yp - 0.1}] [expr {$xo + 0.56}] [expr {$yn1 + 0.1}]
+
+    list \
+        vss [list [expr {$xo - 3.0}] $bus_y] \
+        vdd [list $vdd_left $yp] \
+        vdd [list $vdd_right $yp] \
+        out_b [list [expr {$xo + 0.56}] $yp] \
+        fg [list $mn_x [expr {$yn + $f_input_w / 2.0 + 0.275}]]
+}
+
 # Rows of devices over zones of m3 tracks. Devices stand on the zone below their row, and the nets in
 # close_nets take the tracks nearest to it. Each row sends its terminals down to the zone below it,
 # one track per net; nets used in more than one zone, or outside the cell, get an m4 riser.
@@ -121,6 +223,10 @@ proc build_rows {rows x0 y0} {
         foreach device $row {
             lassign $device name type w l d g s b exits
             if {$name eq "gap"} continue
+            if {$name eq "cluster"} {
+                foreach net {vss vdd out_b} { if {[lsearch $nets $net] < 0} { lappend nets $net } }
+                continue
+            }
             foreach term {d g s b} net [list $d $g $s $b] {
                 if {[lsearch $exits $term] < 0 && [lsearch $nets $net] < 0} { lappend nets $net }
             }
@@ -158,6 +264,22 @@ proc build_rows {rows x0 y0} {
             set half_x [lindex [mos_half $type $w $l] 0]
             set xc [expr {$x + $half_x}]
             set yc [expr {$y + 0.8 + [lindex [mos_half $type $w $l] 1]}]
+            if {$name eq "cluster"} {
+                foreach {net pin} [cluster $xc $yc] {
+                    lassign $pin px py
+                    via v1 $px $py
+                    if {$net eq "fg"} {
+                        lappend up($net) $px $py
+                    } else {
+                        set ty [lindex $tracks($zone,$net) 0]
+                        wire m2 0.2 $px $ty $px $py
+                        via v2 $px $ty
+                        lappend tracks($zone,$net) $px
+                    }
+                }
+                set x [expr {$xc + $half_x + $device_gap}]
+                continue
+            }
             set pins [mos $device $xc $yc]
             foreach term {d g s b} net [list $d $g $s $b] {
                 lassign [dict get $pins $term] px py_low py_high
@@ -193,8 +315,8 @@ proc build_rows {rows x0 y0} {
 }
 
 # m4 risers: riser_x(net) is given or taken from the next free slot, and each riser reaches every
-# track of its net, plus the extra heights in reach(net)
-proc build_risers {slot_x0 slot_x1 fixed reach} {
+# track of its net, plus the extra heights in reach(net). Free slots keep 2 um from the nets in wide.
+proc build_risers {slot_x0 slot_x1 fixed reach {wide {}}} {
     global tracks riser_pitch riser_x
     set ys {}
     foreach key [array names tracks] {
@@ -211,7 +333,10 @@ proc build_risers {slot_x0 slot_x1 fixed reach} {
         } else {
             while {1} {
                 set clear 1
-                dict for {other ox} $fixed { if {abs($ox - $slot) < 0.9} { set clear 0 } }
+                dict for {other ox} $fixed {
+                    set room [expr {$other in $wide ? 2.0 : 0.9}]
+                    if {abs($ox - $slot) < $room} { set clear 0 }
+                }
                 if {$clear} break
                 set slot [expr {$slot + $riser_pitch}]
             }
@@ -256,16 +381,28 @@ proc dummy {x y} {
     rect m4 [expr {$x + 0.5}] [expr {$y - 0.25}] [expr {$x + 2.0}] [expr {$y + 0.25}]
 }
 
-# global lines along the bottom of the row, away from fg
-# Each win line lies between two fb lines, so a winner's falling fb never couples into a loser's fb.
-set global_nets {win0 fb0 win1 fb1 win2 fb2 win3 fb3 win4 fb4 win5 fb5 win6 fb6 win7 fb7
-    steer steer_b lift rst rst_b vpre pre decided vdd vss}
+# global lines along the bottom of the row, away from fg, listed upward with the pitch below each
+# The NAND stands between channels 3 and 4, so fb k and fb 7-k share one line on either side of it.
+# steer, steer_b and lift lie nearest the channels on a wide pitch: the dead time is their charging.
+set global_lines {
+    vss 0 vdd 1.6 decided 1.6 pre 1.6
+    win0 1.6 win1 1.6 win2 1.6 win3 1.6 win4 1.6 win5 1.6 win6 1.6 win7 1.6
+    fb0 2.4 fb1 2.4 fb2 2.4 fb3 2.4 vpre 2.4 rst 1.6 rst_b 1.6
+    lift 4.0 steer_b 4.0 steer 4.0}
+set global_nets {}
 set gy 0.8
-foreach net $global_nets {
+foreach {net pitch} $global_lines {
+    set gy [expr {$gy + $pitch}]
     set global_y($net) $gy
-    set gy [expr {$gy + $global_pitch}]
+    lappend global_nets $net
 }
-set global_top [expr {$gy + 0.6}]
+for {set k 4} {$k < 8} {incr k} {
+    set global_y(fb$k) $global_y(fb[expr {7 - $k}])
+    lappend global_nets fb$k
+}
+set global_top [expr {$gy + 2.4}]
+set fb_low [tcl::mathfunc::min {*}[lmap k {0 1 2 3} {set global_y(fb$k)}]]
+set fb_high [tcl::mathfunc::max {*}[lmap k {0 1 2 3} {set global_y(fb$k)}]]
 
 # channel
 # One column per channel: mirror at the input pin, steering switches, F and its chain, the buffer,
@@ -283,6 +420,7 @@ set channel_rows [list \
         {S2 n 0.42 0.3 vdd gate_away iout vss} \
         {RX p 1 0.15 x rst_b vdd vdd} \
         {N3 n 2 0.15 fb out_buf vss vss} \
+        {P3 p 1 0.15 fb out_buf vdd vdd} \
         {B1 p 0.42 0.18 fb_b fb vdd vdd} \
         {B2 n 0.42 0.15 fb_b fb vss vss} \
         {B3 p 1 0.18 win_b fb_b vdd vdd} \
@@ -290,15 +428,8 @@ set channel_rows [list \
         {B5 p 2 0.18 win win_b vdd vdd} \
         {B6 n 1 0.15 win win_b vss vss}] \
     [list \
-        [list MP2 p $f_pullup_w $f_pullup_l pullup vss vdd vdd] \
-        [list PS p 0.42 $starve_l starve vss vdd vdd] \
-        {P3 p 1 0.15 fb out_buf vdd vdd}] \
-    [list \
         {gap fill} \
-        [list MP1 p $f_pullup_w $f_pullup_l pullup vss out vdd] \
-        [list MN n $f_input_w $f_input_l out fg vss vss g] \
-        [list N1 n $chain_n_w 0.15 out_b out vss vss] \
-        [list P1 p $chain_p_w 0.15 out_b out starve vdd] \
+        {cluster cluster 0 0} \
         {N2 n 0.42 0.15 out_buf out_b vss vss} \
         {P2 p 1.26 0.15 out_buf out_b vdd vdd} \
         {RN n 1 0.15 fg rst vpre vss d} \
@@ -404,28 +535,30 @@ set fixed [dict create \
     fb [expr {[column_x 0] + $top_x}] \
     lift [expr {[column_x 1] + $top_x}] \
     x [expr {[column_x $first_x] + $top_x}] \
-    vss $vss_x]
+    vss $vss_x \
+    gate_away 10.0 \
+    gate_integrate 12.2]
 set reach [dict create \
-    fb [list $exit_y [expr {$global_y(fb0) - 0.3}] [expr {$global_y(fb7) + 0.3}]] \
+    fb [list $exit_y [expr {$fb_low - 0.3}] [expr {$fb_high + 0.3}]] \
     lift [list $exit_y $global_y(lift)] \
     x [list $exit_y] \
     vss [list $exit_y $global_y(vss)] \
     win [list [expr {$global_y(win0) - 0.3}] [expr {$global_y(win7) + 0.3}]] \
-    gate_integrate [list [expr {$global_y(steer) - 0.3}] [expr {$global_y(steer_b) + 0.3}]] \
-    gate_away [list [expr {$global_y(steer) - 0.3}] [expr {$global_y(steer_b) + 0.3}]] \
+    gate_integrate [list [expr {$global_y(steer_b) - 0.3}] [expr {$global_y(steer) + 0.3}]] \
+    gate_away [list [expr {$global_y(steer_b) - 0.3}] [expr {$global_y(steer) + 0.3}]] \
     iin [list 0] \
     vdd [list $global_y(vdd)] \
     vpre [list $global_y(vpre)] \
     rst [list $global_y(rst)] \
     rst_b [list $global_y(rst_b)]]
-build_risers 9.0 [expr {[tcl::mathfunc::min {*}$fg_xs] - 1.5}] $fixed $reach
+build_risers 9.0 [expr {[tcl::mathfunc::min {*}$fg_xs] - 1.5}] $fixed $reach {gate_away gate_integrate}
 foreach net {lift vss vdd vpre rst rst_b} {
     via v3 $riser_x($net) $global_y($net)
 }
 via v3 $vss_x $exit_y
 array set channel_x [array get riser_x]
 set tracks_iout $tracks(0,iout)
-set tracks_out $tracks(3,out)
+set channel_out $cluster_out
 set channel_fg_y $fg_y
 set channel_top [expr {$top_y + 1.7}]
 save wta8_channel
@@ -434,7 +567,7 @@ save wta8_channel
 # Both stand right of the row, over the global lines, and reach them through their own risers.
 
 proc logic_block {cell rows globals} {
-    global tracks up riser_x global_top global_y
+    global tracks up riser_x global_top global_y block_riser
     load $cell
     array unset tracks
     array unset up
@@ -443,7 +576,10 @@ proc logic_block {cell rows globals} {
     set reach [dict create]
     foreach net $globals { dict set reach $net [list $global_y($net)] }
     build_risers 1.0 100 {} $reach
-    foreach net $globals { via v3 $riser_x($net) $global_y($net) }
+    foreach net $globals {
+        via v3 $riser_x($net) $global_y($net)
+        set block_riser($cell,$net) $riser_x($net)
+    }
     select top cell
     set width [expr {[lindex [box values] 2] / 200.0}]
     save $cell
@@ -541,8 +677,19 @@ proc place {cell name x} {
     getcell $cell child 0 0 parent [i $x] 0
     identify $name
 }
+
+# two groups of four channels, each with its own dummy ring, and the NAND between them
+set group_w [expr {4 * $channel_w}]
+set nand_x [expr {$row_x0 + $group_w + $array_x0 + 4.5}]
+set group_x(0) $row_x0
+set group_x(1) [expr {$nand_x + $nand_w + 4.5 - $array_x0 + 6.1}]
+proc channel_at {k} {
+    global group_x channel_w
+    expr {$group_x([expr {$k / 4}]) + ($k % 4) * $channel_w}
+}
+
 for {set k 0} {$k < 8} {incr k} {
-    set x [expr {$row_x0 + $k * $channel_w}]
+    set x [channel_at $k]
     place wta8_channel xch$k $x
 
     # steering gates, feedback and output of channel k
@@ -557,42 +704,61 @@ for {set k 0} {$k < 8} {incr k} {
     label_at xch${k}_x m4 [expr {$x + $channel_x(x)}] [expr {$exit_y - 1.2}]
     label_at xch${k}_fg m3 [expr {$x + $stem_x}] $channel_fg_y
     label_at xch${k}_iout m4 [expr {$x + $channel_x(iout)}] [lindex $tracks_iout 0]
-    label_at xch${k}_xqfg_out m3 [expr {$x + [lindex $tracks_out 1]}] [lindex $tracks_out 0]
+    label_at xch${k}_xqfg_out li [expr {$x + [lindex $channel_out 0]}] [lindex $channel_out 1] 0.17 0.3
 }
-set row_end [expr {$row_x0 + 8 * $channel_w}]
 
-# dummy column at each end of the row, joined to the ring rows
-set end_left [expr {$row_x0 + $array_x0 - 6.1}]
-set end_right [expr {$row_end + $array_x0}]
-foreach x [list $end_left $end_right] {
-    dummy $x $bottom_y
-    dummy $x $top_y
-    for {set r 0} {$r < $cap_rows} {incr r} { dummy $x [expr {$row0_y + $r * $cap_dy}] }
-    rect m3 [expr {$x - 2.43}] [expr {$bottom_y - 1.7}] [expr {$x + 2.43}] [expr {$top_y + 1.7}]
+# dummy column at each end of each group, joined to the ring rows
+foreach g {0 1} {
+    set end_left [expr {$group_x($g) + $array_x0 - 6.1}]
+    set end_right [expr {$group_x($g) + $group_w + $array_x0}]
+    foreach x [list $end_left $end_right] {
+        dummy $x $bottom_y
+        dummy $x $top_y
+        for {set r 0} {$r < $cap_rows} {incr r} { dummy $x [expr {$row0_y + $r * $cap_dy}] }
+        rect m3 [expr {$x - 2.43}] [expr {$bottom_y - 1.7}] [expr {$x + 2.43}] [expr {$top_y + 1.7}]
+    }
+    rect m3 [expr {$end_left - 2.43}] [expr {$top_y - 1.7}] [expr {$end_right + 2.43}] [expr {$top_y + 1.7}]
+    rect m3 $end_left [expr {$bottom_y - 1.7}] [expr {$group_x($g) + $array_x0}] [expr {$bottom_y + 1.7}]
 }
-rect m3 [expr {$end_left - 2.43}] [expr {$top_y - 1.7}] [expr {$end_right + 2.43}] [expr {$top_y + 1.7}]
-rect m3 $end_left [expr {$bottom_y - 1.7}] [expr {$row_x0 + $array_x0}] [expr {$bottom_y + 1.7}]
+set row_end [expr {$group_x(1) + $group_w + $array_x0}]
 
 # NAND and strobe
-set nand_x [expr {$end_right + 4.5}]
-set strobe_x [expr {$nand_x + $nand_w + 2.0}]
+set strobe_x [expr {$row_end + 4.5}]
 place wta8_nand_block xnand $nand_x
 place wta8_strobe_block xstrobe $strobe_x
 set core_w [expr {$strobe_x + $strobe_w + 0.5}]
 
 # global lines and ports
-foreach net $global_nets {
-    set x0 0.5
+# Each line runs only as far as its last tap. Ports are labelled at the left end of their line.
+proc line_span {net} {
+    global channel_x nand_x strobe_x block_riser core_w
+    set xs {}
     if {[regexp {^(fb|win)([0-7])$} $net -> kind k]} {
-        set x0 [expr {$row_x0 + $k * $channel_w + $channel_x($kind) - 0.5}]
+        lappend xs [expr {[channel_at $k] + $channel_x($kind)}]
+    } elseif {[info exists channel_x($net)]} {
+        lappend xs [expr {[channel_at 0] + $channel_x($net)}] [expr {[channel_at 7] + $channel_x($net)}]
     }
-    wire m3 0.4 $x0 $global_y($net) [expr {$core_w - 0.5}] $global_y($net)
+    if {[info exists block_riser(wta8_nand_block,$net)]} {
+        lappend xs [expr {$nand_x + $block_riser(wta8_nand_block,$net)}]
+    }
+    if {[info exists block_riser(wta8_strobe_block,$net)]} {
+        lappend xs [expr {$strobe_x + $block_riser(wta8_strobe_block,$net)}]
+    }
+    if {$net in {vdd vss vpre pre decided}} { lappend xs 0.8 [expr {$core_w - 0.8}] }
+    list [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+}
+set channel_x(steer) $channel_x(gate_away)
+set channel_x(steer_b) $channel_x(gate_integrate)
+foreach net $global_nets {
+    lassign [line_span $net] x0 x1
+    wire m3 0.4 $x0 $global_y($net) $x1 $global_y($net)
+    set line_left($net) $x0
 }
 foreach net {vdd vss vpre pre decided steer steer_b lift} {
-    label_at $net m3 1.0 $global_y($net)
+    label_at $net m3 [expr {$line_left($net) + 0.5}] $global_y($net)
 }
 for {set k 0} {$k < 8} {incr k} {
-    label_at win$k m3 [expr {$row_x0 + $k * $channel_w + $channel_x(win)}] $global_y(win$k)
+    label_at win$k m3 [expr {[channel_at $k] + $channel_x(win)}] $global_y(win$k)
 }
 
 select top cell
