@@ -17,10 +17,11 @@ set starve_l 8
 
 # floorplan
 set cap_rows 10
-set cap_dx 5.6
-set cap_dy 4.4
+set cap_dx 4.8
+set cap_dy 3.9
 set ring_dy 4.8
-set channel_gap 7.4
+# the device rows set the channel width, and the gap between arrays takes up the rest
+set channel_gap 14.6
 set device_gap 1.4
 set track_pitch 0.8
 set riser_pitch 0.9
@@ -383,12 +384,13 @@ proc dummy {x y} {
 
 # global lines along the bottom of the row, away from fg, listed upward with the pitch below each
 # The NAND stands between channels 3 and 4, so fb k and fb 7-k share one line on either side of it.
-# steer, steer_b and lift lie nearest the channels on a wide pitch: the dead time is their charging.
+# steer and steer_b lie nearest the channels, well apart, because the dead time is their charging.
+# lift runs along the top of the arrays instead.
 set global_lines {
     vss 0 vdd 1.6 decided 1.6 pre 1.6
     win0 1.6 win1 1.6 win2 1.6 win3 1.6 win4 1.6 win5 1.6 win6 1.6 win7 1.6
     fb0 2.4 fb1 2.4 fb2 2.4 fb3 2.4 vpre 2.4 rst 1.6 rst_b 1.6
-    lift 4.0 steer_b 4.0 steer 4.0}
+    steer_b 4.0 steer 8.0}
 set global_nets {}
 set gy 0.8
 foreach {net pitch} $global_lines {
@@ -436,31 +438,25 @@ set channel_rows [list \
         {RP p 4 0.15 fg rst_b vpre vpre d} \
         {PR p 0.42 1 fg vpre vpre vdd d}]]
 
-# array columns, bottom row first: C2 on fb; C_lift and C3 on vss; C1 on x; fg marks a dummy
-proc column_fill {bottom count net} {
+# array columns, bottom row first: C2 on fb; C3 on vss with C_lift at the top; C1 on x; fg marks a dummy
+proc column_fill {net count {top {}}} {
     global cap_rows
-    set column [lrepeat $bottom lift]
-    set fill [expr {$cap_rows - $bottom - $count}]
-    if {$net eq "vss"} {
-        lappend column {*}[lrepeat $fill fg] {*}[lrepeat $count vss]
-    } else {
-        lappend column {*}[lrepeat $count $net] {*}[lrepeat $fill fg]
-    }
-    return $column
+    set fill [expr {$cap_rows - $count - [llength $top]}]
+    concat [lrepeat $count $net] [lrepeat $fill fg] $top
 }
-set columns [list [column_fill 0 $units_c2 fb]]
+set columns [list [column_fill fb $units_c2]]
 set left $units_c3
-set bottom $units_lift
-while {$left > 0 || $bottom > 0} {
-    set count [expr {min($left, $cap_rows - $bottom)}]
-    lappend columns [column_fill $bottom $count vss]
+set top [lrepeat $units_lift lift]
+while {$left > 0 || $top ne {}} {
+    set count [expr {min($left, $cap_rows - [llength $top])}]
+    lappend columns [column_fill vss $count $top]
     set left [expr {$left - $count}]
-    set bottom 0
+    set top {}
 }
 set left $units_c1
 while {$left > 0} {
     set count [expr {min($left, $cap_rows)}]
-    lappend columns [column_fill 0 $count x]
+    lappend columns [column_fill x $count]
     set left [expr {$left - $count}]
 }
 set ncol [llength $columns]
@@ -481,11 +477,13 @@ set exit_y [expr {$fg_y + 2.4}]
 set bottom_y [expr {$exit_y + 3.2}]
 set row0_y [expr {$bottom_y + $ring_dy}]
 set top_y [expr {$row0_y + ($cap_rows - 1) * $cap_dy + $ring_dy}]
+set lift_y [expr {$top_y + 3.0}]
 set last_x [column_x [expr {$ncol - 1}]]
 set stem_x [expr {$last_x + 3.2}]
 
 # fg: the array's bottom plate, its stem at the right edge and the piece over the fg devices
-rect m3 [expr {$array_x0 - 2.43}] [expr {$row0_y - 1.7}] [expr {$stem_x + 0.3}] [expr {$row0_y + ($cap_rows - 1) * $cap_dy + 1.7}]
+rect m3 [expr {$array_x0 - 2.43}] [expr {$row0_y - 1.7}] [expr {$last_x + 2.43}] [expr {$row0_y + ($cap_rows - 1) * $cap_dy + 1.7}]
+rect m3 $last_x [expr {$row0_y - 1.7}] [expr {$stem_x + 0.3}] [expr {$row0_y - 0.5}]
 wire m3 0.6 $stem_x $fg_y $stem_x [expr {$row0_y - 1.6}]
 set fg_xs [list $stem_x]
 foreach {x y} $up(fg) {
@@ -493,7 +491,7 @@ foreach {x y} $up(fg) {
     via v2 $x $fg_y
     lappend fg_xs $x
 }
-wire m3 0.6 [expr {[tcl::mathfunc::min {*}$fg_xs] - 0.3}] $fg_y $stem_x $fg_y
+wire m3 0.6 [expr {[tcl::mathfunc::min {*}$fg_xs] - 0.3}] $fg_y [expr {[tcl::mathfunc::max {*}$fg_xs] + 0.3}] $fg_y
 
 # array: units, dummies and top plate straps
 for {set c 0} {$c < $ncol} {incr c} {
@@ -514,6 +512,20 @@ for {set c 0} {$c < $ncol} {incr c} {
     if {[lindex $column end] eq "vss"} {
         wire m4 0.6 $xt [expr {$top_y - $ring_dy}] $xt $top_y
     }
+    if {[lindex $column 0] eq "vss"} {
+        wire m4 0.6 $xt $bottom_y $xt $row0_y
+    }
+
+    # C_lift leaves upward on m5 across the ring row to the lift line
+    if {[lindex $column end] eq "lift"} {
+        set y [expr {$top_y - $ring_dy}]
+        wire m4 1.2 $xt [expr {$y + 1.2}] $xt [expr {$y + 2.41}]
+        via v4 $xt [expr {$y + 2.41}]
+        wire m5 1.6 $xt [expr {$y + 2.41}] $xt $lift_y
+        via v4 $xt $lift_y
+        set lift_tap $xt
+    }
+
     # a net on the bottom row leaves downward on m5 across the ring row
     if {[lindex $column 0] ne "vss"} {
         wire m4 1.2 $xt [expr {$row0_y - 1.2}] $xt [expr {$row0_y - 2.41}]
@@ -531,28 +543,27 @@ set vss_x [expr {[column_x 0] + $top_x + $cap_dx / 2}]
 wire m3 0.6 $vss_x $exit_y $vss_x [expr {$bottom_y - 1.6}]
 
 # risers
+# x rises one C1 column in, so its riser keeps clear of the steering gate risers.
 set fixed [dict create \
     fb [expr {[column_x 0] + $top_x}] \
-    lift [expr {[column_x 1] + $top_x}] \
-    x [expr {[column_x $first_x] + $top_x}] \
+    x [expr {[column_x [expr {$first_x + 1}]] + $top_x}] \
     vss $vss_x \
     gate_away 10.0 \
     gate_integrate 12.2]
 set reach [dict create \
     fb [list $exit_y [expr {$fb_low - 0.3}] [expr {$fb_high + 0.3}]] \
-    lift [list $exit_y $global_y(lift)] \
     x [list $exit_y] \
     vss [list $exit_y $global_y(vss)] \
     win [list [expr {$global_y(win0) - 0.3}] [expr {$global_y(win7) + 0.3}]] \
-    gate_integrate [list [expr {$global_y(steer_b) - 0.3}] [expr {$global_y(steer) + 0.3}]] \
-    gate_away [list [expr {$global_y(steer_b) - 0.3}] [expr {$global_y(steer) + 0.3}]] \
+    gate_integrate [list [expr {$global_y(steer_b) - 0.3}]] \
+    gate_away [list [expr {$global_y(steer) - 0.3}]] \
     iin [list 0] \
     vdd [list $global_y(vdd)] \
     vpre [list $global_y(vpre)] \
     rst [list $global_y(rst)] \
     rst_b [list $global_y(rst_b)]]
 build_risers 9.0 [expr {[tcl::mathfunc::min {*}$fg_xs] - 1.5}] $fixed $reach {gate_away gate_integrate}
-foreach net {lift vss vdd vpre rst rst_b} {
+foreach net {vss vdd vpre rst rst_b} {
     via v3 $riser_x($net) $global_y($net)
 }
 via v3 $vss_x $exit_y
@@ -566,20 +577,28 @@ save wta8_channel
 # NAND and strobe
 # Both stand right of the row, over the global lines, and reach them through their own risers.
 
-proc logic_block {cell rows globals} {
+proc logic_block {cell rows globals {upward {}} {apart {}}} {
     global tracks up riser_x global_top global_y block_riser
     load $cell
     array unset tracks
     array unset up
     array unset riser_x
     build_rows $rows 0.8 $global_top
-    set reach [dict create]
+
+    # nets in apart get their risers right of the rows, 5 um from each other
+    select top cell
+    set edge [expr {[lindex [box values] 2] / 200.0}]
+    set fixed [dict create]
+    foreach net $apart { dict set fixed $net [expr {$edge + 1.2 + 5.0 * [lsearch $apart $net]}] }
+
+    set reach $upward
     foreach net $globals { dict set reach $net [list $global_y($net)] }
-    build_risers 1.0 100 {} $reach
+    build_risers 1.0 100 $fixed $reach $apart
     foreach net $globals {
         via v3 $riser_x($net) $global_y($net)
         set block_riser($cell,$net) $riser_x($net)
     }
+    foreach net [dict keys $upward] { set block_riser($cell,$net) $riser_x($net) }
     select top cell
     set width [expr {[lindex [box values] 2] / 200.0}]
     save $cell
@@ -666,7 +685,8 @@ set strobe_rows [list \
         {M23 p 0.42 2 delay2 delay1 vdd vdd} \
         {M24 n 0.42 4 delay2 delay1 vss vss}]]
 
-set nand_w [logic_block wta8_nand_block $nand_rows {pre fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7 rst rst_b steer steer_b lift vdd vss}]
+set nand_w [logic_block wta8_nand_block $nand_rows {pre fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7 rst rst_b steer steer_b vdd vss} \
+    [dict create lift [list $lift_y]] {steer steer_b}]
 set strobe_w [logic_block wta8_strobe_block $strobe_rows {win0 win1 win2 win3 win4 win5 win6 win7 decided vdd vss}]
 
 # core
@@ -754,12 +774,17 @@ foreach net $global_nets {
     wire m3 0.4 $x0 $global_y($net) $x1 $global_y($net)
     set line_left($net) $x0
 }
-foreach net {vdd vss vpre pre decided steer steer_b lift} {
+foreach net {vdd vss vpre pre decided steer steer_b} {
     label_at $net m3 [expr {$line_left($net) + 0.5}] $global_y($net)
 }
 for {set k 0} {$k < 8} {incr k} {
     label_at win$k m3 [expr {[channel_at $k] + $channel_x(win)}] $global_y(win$k)
 }
+
+# lift along the top, from C_lift of every channel and the NAND's riser
+set lift_x0 [expr {[channel_at 0] + $lift_tap - 0.65}]
+wire m4 0.4 $lift_x0 $lift_y [expr {[channel_at 7] + $lift_tap + 0.65}] $lift_y
+label_at lift m4 [expr {$lift_x0 + 0.3}] $lift_y 0.3 0.4
 
 select top cell
 puts "wta8_core [expr {[lindex [box values] 2] / 200.0}] x [expr {[lindex [box values] 3] / 200.0}] um"

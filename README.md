@@ -136,16 +136,24 @@ runs on li alone from the drains of MP1 and MN to that gate, and out_b is a shor
 device has its own guard ring as its body tie.
 
 The global lines run along the bottom of the row, each only as far as its last tap. Because the NAND
-stands in the middle, fb k and fb 7-k share one line on either side of it. steer, steer_b and lift lie
-nearest the channels on a 4 um pitch, the fb lines on 2.4 um and the rest on 1.6 um. The risers of the
-two steering gates keep 2 um from their neighbours.
+stands in the middle, fb k and fb 7-k share one line on either side of it. steer_b lies 4 um above rst_b
+and steer another 8 um higher, nearest the channels. The fb lines are on a 2.4 um pitch and the rest on
+1.6 um. Each steering gate riser stops at its own line and keeps 2 um from its neighbours. In the NAND
+block the risers of steer and steer_b stand right of the device rows, 5 um apart, so that they do not
+run beside each other, vdd or rst_b over the block's whole height.
 
-Each channel's MIM array has 10 rows of the 3 x 3 um unit. fg is one met3 plate under the whole array
-and comes down on met3 alone, at the channel's right edge, to the fg devices. Column 0 holds C2, column 1
-C_lift at the bottom and C3 above it, column 2 the rest of C3 and columns 3 to 8 C1. A free position
-holds a dummy shorted to fg. The top plates of C1, C2 and C_lift leave downward on m5 across the ring,
-and C3 joins the ring above it. A ring of dummy units on vss runs around each group of four arrays, with
-a dummy column at each end of the group.
+lift runs on m4 along the top of the core, 3 um above the upper dummy ring. The NAND's lift riser climbs
+to it between the two groups, and each channel's C_lift leaves its array upward on m5 across the ring.
+Because of this, lift needs no riser through the device area of each channel.
+
+Each channel's MIM array has 10 rows of the 3 x 3 um unit on a 4.8 x 3.9 um pitch, close to the smallest
+that the MIM spacing and the m4 of the bottom plate contacts allow. fg is one met3 plate that ends at the
+outer units' own bottom plates, and it comes down on met3 alone, right of the array, to the fg devices.
+Column 0 holds C2, column 1 holds C3 from the bottom with C_lift at the top, and the following columns
+hold C1. A free position holds a dummy shorted to fg. The top plates of C1 and C2 leave downward on m5
+across the ring, C3 joins the ring below it and C_lift leaves upward. A ring of dummy units on vss runs
+around each group of four arrays, with a dummy column at each end of the group. The channel is as wide
+as its device rows need, so neighbouring arrays stand about 10 um apart.
 
 The steering gates of channel k are joined to steer and steer_b, and its fb and win to their global
 lines, by vias placed in the core's placement loop, so a per-channel slip is a small change there.
@@ -157,7 +165,7 @@ lines, by vias placed in the core's placement loop, so a per-channel slip is a s
 | `make layout-caps` | extracts the core and prints the capacitance on each channel's fg and x |
 | `make layout-png` | redraws doc/wta8_core.png |
 
-The core measures 561.8 x 149.6 um (0.084 mm2). DRC is clean in both decks and LVS matches 308 merged
+The core measures 568.3 x 147.2 um (0.084 mm2). DRC is clean in both decks and LVS matches 308 merged
 devices and 21 ports. The probed inner nets are labelled in the top cell under their flat names
 (xch0_fg, xch0_x, xch0_iout, xch0_xqfg_out, steer_b, lift and steer), because `signoff` rewrites a
 probe such as v(xdut.xch0.fg) to xdut.xch0_fg, and under a layout fault only labels name the nets.
@@ -168,29 +176,34 @@ included, because the models carry it.
 
 | net | each channel | spread over the eight | largest part |
 |---|---|---|---|
-| fg | 194.4 to 194.9 fF | 0.55 fF | 123 fF to x, parallel to C1; 57 to 59 fF to vss |
-| x | 149.2 fF | 0.0 fF | 123 fF to fg; 18 fF to vss |
+| fg | 182.0 to 182.9 fF | 0.84 fF | 120.5 fF to x, parallel to C1, and 52.2 to 53.0 fF to vss |
+| x | 146.2 fF | 0.0 fF | 120.5 fF to fg and 18.7 fF to vss |
 | F's output (out) | 1.0 fF | | 0.5 fF to vss |
-| out_b | 5.2 fF | | 2.1 fF to vss, 1.5 fF to rst_b |
+| out_b | 5.2 fF | | 2.1 fF to vss and 1.5 fF to rst_b |
 | fb | 48 to 65 fF | | the line to the NAND |
-| steer, steer_b | 121, 120 fF | | the line, 24 fF between the two |
-| lift | 136 fF | | 61 fF to vss, mostly the risers from C_lift |
+| steer, steer_b | 107, 111 fF | | 50 and 47 fF to vss, mostly the line, and 14 fF between the two |
+| lift | 84 fF | | 63 fF to vss, mostly the line along the top |
 
-Each unit's top plate adds about 1.7 fF of edge coupling to its bottom plate in Magic's extraction,
-which accounts for most of the fg to x figure and about 22 fF of the fg to vss figure.
+Each unit's top plate adds about 1.6 fF of edge coupling to its bottom plate in Magic's extraction,
+which accounts for most of the fg to x figure. Of the 52 fF from fg to vss, about 13 fF is this edge
+coupling on C3's eight units and about 33 fF is the met3 plate itself over the substrate (1870 um2 and
+250 um of edge). The plate can only shrink further with fewer units or a smaller unit. Channels 0 and 4
+carry 0.8 fF more on fg than the others because the dummy column at the left end of their group stands
+1.2 um from their plate.
 
 The pattern deck passes on the extracted core at every corner (`signoff run signoff/wta8_core.toml`):
 
 | corner | errors | dead time (ns) | runner-up margin (mV) | decision time (ns) |
 |---|---|---|---|---|
-| tt | 0 | 9.0 | 27.5 | 181.5 |
-| slow | 0 | 5.5 | 58.1 | 260 |
-| fast | 0 | 7.5 | 15.0 | 125 |
-| hot | 0 | 9.5 | 53.3 | 295 |
+| tt | 0 | 9.0 | 26.8 | 178 |
+| slow | 0 | 5.0 | 57.4 | 255 |
+| fast | 0 | 7.0 | 14.3 | 122 |
+| hot | 0 | 9.0 | 52.7 | 289.5 |
 
 The decks of signoff/wta8.toml give at tt (`signoff sim signoff/wta8.toml decision resolution --corner tt`)
-a dead time of 9 ns and a decision time of 255 ns for the decision case, and a dead time of 10.5 ns with
-a runner-up margin of 6.5 mV for the 5% resolution case. The decision case at hot takes 421.5 ns.
+a dead time of 9 ns and a decision time of 248.5 ns for the decision case, and a dead time of 10 ns with
+a runner-up margin of 5.8 mV for the 5% resolution case. The decision case at hot
+(`signoff sim signoff/wta8.toml decision --corner hot`) takes 411.5 ns.
 Most of the dead time is still F's regeneration, in which the pull-up of about 1.4 uA charges the
 devices on out and then the starved stage discharges out_b.
 
