@@ -543,6 +543,7 @@ set vss_x [expr {[column_x 0] + $top_x + $cap_dx / 2}]
 wire m3 0.6 $vss_x $exit_y $vss_x [expr {$bottom_y - 1.6}]
 
 # risers
+# Both steering-gate risers cross both steering lines, so the line a gate takes is set by one via.
 # x rises one C1 column in, so its riser keeps clear of the steering gate risers.
 set fixed [dict create \
     fb [expr {[column_x 0] + $top_x}] \
@@ -555,8 +556,8 @@ set reach [dict create \
     x [list $exit_y] \
     vss [list $exit_y $global_y(vss)] \
     win [list [expr {$global_y(win0) - 0.3}] [expr {$global_y(win7) + 0.3}]] \
-    gate_integrate [list [expr {$global_y(steer_b) - 0.3}]] \
-    gate_away [list [expr {$global_y(steer) - 0.3}]] \
+    gate_integrate [list [expr {min($global_y(steer), $global_y(steer_b)) - 0.3}]] \
+    gate_away [list [expr {min($global_y(steer), $global_y(steer_b)) - 0.3}]] \
     iin [list 0] \
     vdd [list $global_y(vdd)] \
     vpre [list $global_y(vpre)] \
