@@ -5,9 +5,9 @@
 * 74 units: C1 about 1.5 pF, x to fg. x falls by (1 + C_fg/C1) times the fg ramp, so
 * this keeps the winner's iout near 0.57 V at the hot crossing, clear of the mirror's compliance.
 XC1 x fg sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=74 mult=74
-* 8 units: C_eff about 0.35 pF with the x and fg wiring, for 370 ns at hot
+* 9 units: C_eff about 0.37 pF with the x and fg wiring, for about 420 ns at hot
 * fg on the bottom plate, shared with C1, C2 and C_lift
-XC3 vss fg sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=8 mult=8
+XC3 vss fg sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=9 mult=9
 * 4 units: C2 latch kick under 0.45 V at fast
 XC2 fb fg sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=4 mult=4
 * 1 unit: lift step of tens of mV
@@ -16,12 +16,13 @@ XCL lift fg sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=1 mult=1
 * trip inverter
 * W/L 2 puts trip near 0.6 V, short L keeps triode Miller on out near 3 fF
 XMN out fg vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* two L=4 in series: 0.8 to 2.2 uA pull-up over corners (1.4 uA at tt), no bias branch.
-* out must slew about 0.4 V into 3 fF to reach the first stage, so this current sets
-* most of the dead time (6 ns at tt, against 11 ns with two L=10).
-XMP1 out vss pullup vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* upper half of the pull-up stack
-XMP2 pullup vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* two L=2.25 in series: about 2.5 uA at tt, no bias branch.
+* out lags its static level by C_out over its output conductance, which scales with this
+* current, so the pull-up sets most of the dead time.
+XMP1 out vss pullup vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The upper half takes its gate from rst, so F draws nothing during precharge, when MN holds
+* out low anyway. That halves F's share of the power and pays for the stronger pull-up.
+XMP2 pullup rst vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * chain to fb
 * The first stage is current-starved, so it switches low (near 0.6 V at tt)

@@ -83,3 +83,54 @@ Hot corner over its limit
      Dropped.
   8. C1 at 66 or 84 units with attempt 5: hot 369.5 or 367 ns, iout at the crossing 0.555 or 0.595 V.
      C1 hardly moves the decision time, so 74 units stay for the headroom of iout.
+
+Runner-up margin on the extracted core
+  On the extracted core the 5% resolution deck at tt gave a 10.5 ns dead time and only 6.5 mV of
+  runner-up margin, the decision deck took 421.5 ns at hot, and the core drew 39.5 uW at tt. About
+  20 uW of that was F's pull-up, which ran through MN during precharge as well. The upper pull-up
+  pfet MP2 now takes its gate from rst, so F draws nothing while fg sits at vpre, and the current
+  saved pays for a stronger pull-up.
+
+  F's output lags its static level by about C_out over the output conductance of MN and the
+  pull-up, 6.6 ns with the old pull-up, and both scale with the pull-up current. The runner-up's
+  lowest fg comes when the winner's fb falls, because the winner's kick pulls every fg down by
+  about 1 mV through lift and the lift step follows within about 1 ns. A faster NAND therefore
+  shortens the dead time without helping the margin. The deck's 0.5 ns step scatters the margin by
+  about 0.5 mV, and the same runs with 50 ps steps read about 1 mV higher.
+
+  The trip probe now takes its ramp straight on fg, with rst low so that its pull-up is on. Held in
+  reset as before, it followed the ramp through the fg reset nfet, which is weak at slow and -40 C, and
+  lagged by about 35 mV. With the old sizes it read V_trip at slow as 0.634 V where its DC transfer
+  gives 0.670 V, so the slow pattern figures (5.5 ns, 58.1 mV) were too kind by about that much. The
+  rewired probe reads 8 mV under the DC value, which is F's own lag on the ramp. At tt the two agree
+  within 0.3 mV.
+
+  Each attempt below edited the device lines of the extracted netlist that ``signoff sim
+  signoff/wta8.toml BENCH --corner C`` writes and ran the copy with ``ngspice -b`` and the same
+  ``.spiceinit``. Figures are the resolution deck at tt unless marked. The kept sizes were then drawn,
+  extracted and run with ``signoff sim``.
+
+  1. MP2's gate on rst, sizes unchanged: 10.5 ns, 6.7 mV, decision at tt 255 ns, 29.6 uW. Kept.
+  2. With the pull-up as two L=3: 9 ns, 8.5 mV, 32.8 uW.
+  3. Two L=2.5: 8.5 ns, 9.3 mV, hot 404.5 ns, 35.3 uW.
+  4. Two L=2: 8 ns, 10.3 mV, hot 396 ns, but 38.8 uW against the 40 uW row. Dropped.
+  5. Two W=0.84 L=5, about the current of two L=3: 9.5 ns, 7.5 mV. The wider drains load out.
+     Dropped.
+  6. MN at W=4 L=0.5 with two L=3: V_trip 37 mV lower, 9.5 ns, 8.9 mV, decision at tt 264 ns. With
+     two L=4 it gave 11 ns and 6.1 mV. The larger drain and overlap on out cost more than the extra
+     gm gives, and the hot ramp grows. Dropped.
+  7. The NAND drivers stronger with attempt 3 (input pfets W=1, M35 and M40 W=4): 7.5 ns, 9.2 mV.
+     M17 and M18 at W=2 and M21 at W=6 on top changed nothing. Dropped, for the reason above.
+  8. The lift pull-down M22 at W=4, against the dip at the winner's kick: 10.9 mV against 10.5 mV,
+     within the scatter. Dropped.
+  9. A pull-up that weakens once steering starts (MP2 an L=0.5 switch on rst, then an L=4 pfet
+     bypassed by an L=0.5 pfet on lift, then MP1): 10.0 mV at 35.2 uW with MP1 at L=2.5, 11.3 mV at
+     39.2 uW with L=1.5. Dropped, because attempt 10 gives more margin for the power.
+  10. MP1's gate on lift, so that no channel draws the full current once steering starts, and a keeper
+      (W=0.42 L=16, gate on rst) from vdd to out for the winner: 10.5 mV at 33.1 uW and hot 388.5 ns
+      with two L=2, 10.7 mV at 35.3 uW and hot 378 ns with two L=1.5. The ramp could then take two
+      more C3 units. Not drawn, because it brings lift into the trip cluster and needs a 16 um keeper
+      on out's diffusion. It is the next step if more margin is needed.
+  11. C3 at 9 units to spend the hot-corner room: 10.1 mV, hot 425 ns and 35.2 uW with two L=2.5,
+      10.5 mV, hot 421 ns and 36.8 uW with two L=2.25. The latter is kept and gives 10.5 mV, 423 ns
+      and 37.0 uW when drawn.

@@ -2,7 +2,7 @@
 
 # unit counts of the 3 x 3 um MIM unit
 set units_c1 74
-set units_c3 8
+set units_c3 9
 set units_c2 4
 set units_lift 1
 
@@ -10,7 +10,7 @@ set units_lift 1
 set f_input_w 2
 set f_input_l 1
 set f_pullup_w 0.42
-set f_pullup_l 4
+set f_pullup_l 2.25
 set chain_n_w 0.42
 set chain_p_w 0.42
 set starve_l 8
@@ -113,8 +113,9 @@ proc mos {device xc yc} {
 # li between the rows and out_b on a short m1 column. The pfet row lies below the nfet row.
 #   pfets: vdd | MP2 | pullup | MP1 | out    out_b | P1 | starve    starve | PS | vdd  ntap
 #   nfets:                 vss | MN | out    out_b | N1 | vss   ptap
-# P1 and N1 share one poly gate, contacted once on P1. MP1, MP2 and PS take their gates from the vss
-# bus under the pfet row. Xo is the x of out, yp the centre of the pfet row.
+# P1 and N1 share one poly gate, contacted once on P1. MP1 and PS take their gates from the vss bus
+# under the pfet row, MP2 from a short rst segment at its left. Xo is the x of out, yp the centre of
+# the pfet row.
 
 proc fet {name type w l contact xc yd args} {
     if {$type eq "p"} {
@@ -175,9 +176,11 @@ proc cluster {xc yc} {
     rect nwell [expr {$ntap_left - 0.385}] [expr {$yp - 0.71}] [expr {$ntap_x + 0.385}] [expr {$yp + 0.71}]
     wire m1 0.23 [expr {$xg + 0.22}] $yp $starve_x $yp
 
-    # vss bus: pull-up and starve gates
+    # vss bus under MP1 and PS, rst under MP2
     set bus_y [expr {$yp - 0.53}]
-    wire m1 0.23 [expr {$vdd_left + 0.145}] $bus_y [expr {$vdd_right - 0.145}] $bus_y
+    set mp2_right [expr {$xo - $f_pullup_l - 0.435}]
+    wire m1 0.23 [expr {$vdd_left + 0.145}] $bus_y $mp2_right $bus_y
+    wire m1 0.23 [expr {$mp2_right + 0.29}] $bus_y [expr {$vdd_right - 0.145}] $bus_y
 
     # nfet row
     set yn [expr {$yp + 1.06 + $f_input_w / 2.0}]
@@ -202,7 +205,8 @@ proc cluster {xc yc} {
     wire m1 0.23 [expr {$xo + 0.56}] [expr {$yp - 0.1}] [expr {$xo + 0.56}] [expr {$yn1 + 0.1}]
 
     list \
-        vss [list [expr {$xo - 3.0}] $bus_y] \
+        vss [list [expr {$xo - $f_pullup_l / 2.0 - 0.145}] $bus_y] \
+        rst [list [expr {$mp2_right - $f_pullup_l / 2.0}] $bus_y] \
         vdd [list $vdd_left $yp] \
         vdd [list $vdd_right $yp] \
         out_b [list [expr {$xo + 0.56}] $yp] \
@@ -224,7 +228,7 @@ proc build_rows {rows x0 y0} {
             lassign $device name type w l d g s b exits
             if {$name eq "gap"} continue
             if {$name eq "cluster"} {
-                foreach net {vss vdd out_b} { if {[lsearch $nets $net] < 0} { lappend nets $net } }
+                foreach net {vss rst vdd out_b} { if {[lsearch $nets $net] < 0} { lappend nets $net } }
                 continue
             }
             foreach term {d g s b} net [list $d $g $s $b] {

@@ -22,7 +22,7 @@ T {MF is the unit count. The kit symbol netlists it as MF and m, never as mult, 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -1500 0 0 {name=C1
 W=3
 L=3
-MF=60
+MF=74
 model=cap_mim_m3_1
 spiceprefix=X
 }
@@ -30,13 +30,15 @@ N 300 -1530 300 -1550 {lab=x}
 N 300 -1470 300 -1450 {lab=fg}
 C {devices/lab_pin.sym} 300 -1550 0 1 {name=lc1t lab=x}
 C {devices/lab_pin.sym} 300 -1450 0 1 {name=lc1b lab=fg}
-T {60 units: C1 about 1.2 pF,
-x to fg} 440 -1520 0 0 0.3 0.3 {}
+T {74 units: C1 about 1.5 pF, x to fg.
+x falls by (1 + C_fg/C1) times the fg ramp, so
+this keeps the winner's iout near 0.57 V at the hot
+crossing, clear of the mirror's compliance.} 440 -1540 0 0 0.3 0.3 {}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -1500 0 0 {name=C3
 W=3
 L=3
-MF=13
+MF=9
 model=cap_mim_m3_1
 spiceprefix=X
 }
@@ -44,8 +46,8 @@ N 900 -1530 900 -1550 {lab=vss}
 N 900 -1470 900 -1450 {lab=fg}
 C {devices/lab_pin.sym} 900 -1550 0 1 {name=lc3t lab=vss}
 C {devices/lab_pin.sym} 900 -1450 0 1 {name=lc3b lab=fg}
-T {13 units: C3 sets C_eff near 0.40 pF
-with the gate load
+T {9 units: C_eff about 0.37 pF with the x and
+fg wiring, for about 420 ns at hot
 fg on the bottom plate,
 shared with C1, C2 and C_lift} 1040 -1540 0 0 0.3 0.3 {}
 
@@ -80,7 +82,7 @@ T {trip inverter} 240 -1300 0 0 0.4 0.4 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 300 -1160 0 0 {name=MP2
 W=0.42
-L=10
+L=2.25
 nf=1
 mult=1
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -90,15 +92,17 @@ spiceprefix=X
 N 320 -1190 320 -1210 {lab=vdd}
 N 320 -1130 320 -1110 {lab=pullup}
 N 320 -1160 340 -1160 {lab=vdd}
-C {devices/lab_pin.sym} 280 -1160 0 0 {name=lmp2g lab=vss}
+C {devices/lab_pin.sym} 280 -1160 0 0 {name=lmp2g lab=rst}
 C {devices/lab_pin.sym} 320 -1210 0 1 {name=lmp2s lab=vdd}
 C {devices/lab_pin.sym} 320 -1110 0 1 {name=lmp2d lab=pullup}
 C {devices/lab_pin.sym} 340 -1160 0 1 {name=lmp2b lab=vdd}
-T {upper half of the pull-up stack} 440 -1170 0 0 0.3 0.3 {}
+T {The upper half takes its gate from rst, so F draws nothing
+during precharge, when MN holds out low anyway. That halves
+F's share of the power and pays for the stronger pull-up.} 440 -1190 0 0 0.3 0.3 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 300 -1020 0 0 {name=MP1
 W=0.42
-L=10
+L=2.25
 nf=1
 mult=1
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -112,8 +116,9 @@ C {devices/lab_pin.sym} 280 -1020 0 0 {name=lmp1g lab=vss}
 C {devices/lab_pin.sym} 320 -1070 0 1 {name=lmp1s lab=pullup}
 C {devices/lab_pin.sym} 320 -970 0 1 {name=lmp1d lab=out}
 C {devices/lab_pin.sym} 340 -1020 0 1 {name=lmp1b lab=vdd}
-T {two L=10 in series: 0.3 to 0.8 uA
-pull-up over corners, no bias branch} 440 -1040 0 0 0.3 0.3 {}
+T {two L=2.25 in series: about 2.5 uA at tt, no bias branch.
+out lags its static level by C_out over its conductance,
+which scales with this current, so it sets most of the dead time.} 440 -1050 0 0 0.3 0.3 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 300 -880 0 0 {name=MN
 W=2

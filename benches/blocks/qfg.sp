@@ -73,8 +73,8 @@ Cwinb winb 0 20f
 Cwinc winc 0 20f
 Cwind wind 0 20f
 
-* trip cell, held in reset so fg follows vpre
-XT xt fgt fbt 0 vddt 0 vpre vddt 0 wta8_qfg
+* trip cell, its fg on vpre and rst low so that its pull-up is on
+XT vddt vpre fbt 0 0 vddt vpre vddt 0 wta8_qfg
 
 .control
 set num_threads=1

@@ -64,10 +64,10 @@ Xpre1 pre_ctrl 0 0 vdd_logic vdd_logic pre_n sky130_fd_sc_hd__inv_1
 Xpre2 pre_n 0 0 vdd_logic vdd_logic pre sky130_fd_sc_hd__inv_4
 
 * trip probe
-* A spare QFG cell held in reset follows a slow ramp on its vpre, so its out crossing gives V_trip at this
-* corner. It has a mismatch draw of its own.
+* A spare QFG cell takes a slow ramp straight on its fg, so its out crossing gives V_trip at this corner.
+* rst is low so that its pull-up is on, as in a channel during the window. It has a mismatch draw of its own.
 Vramp ramp 0 pwl(0 {vpre} {tstop} 0.2)
-Xprobe probe_x probe_fg probe_fb 0 vdd_probe 0 ramp vdd_probe 0 wta8_qfg
+Xprobe vdd_probe ramp probe_fb 0 0 vdd_probe ramp vdd_probe 0 wta8_qfg
 
 * saved nets
 .save v(vdd_core) i(vcore) v(ramp) v(xprobe.out) v(xprobe.out_b) v(xdut.steer_b) v(xdut.lift)

@@ -23,42 +23,47 @@ behind moves away from its trip point instead of latching late.
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE with the estimated wire loads it carried
-before the core was drawn), from the run `signoff run signoff/wta8.toml`. The corners are tt (1.8 V, 27 C, vpre 1.2 V),
-slow (ss, 1.62 V, -40 C, res and cap high, vpre 1.4 V) and fast (ff, 1.98 V, 125 C, res and cap low,
-vpre 1.0 V). Mismatch rows run 16 fixed seeds at each of their corners.
+Every deck of signoff/wta8.toml simulates the extracted core, and every figure below comes from
+`signoff sim signoff/wta8.toml BENCH --corner C`. The corners are tt (1.8 V, 27 C, vpre 1.2 V), slow (ss,
+1.62 V, -40 C, res and cap high, vpre 1.4 V), fast (ff, 1.98 V, 125 C, res and cap low, vpre 1.0 V) and
+hot (ff, 1.62 V, 125 C, res and cap high, vpre 1.4 V). Mismatch rows run 16 fixed seeds at each of their
+corners.
 
-| row | limit | tt | slow | fast | status |
-|---|---|---|---|---|---|
-| pattern (errors) | 0 | 0 | 0 | 0 | met |
-| function_typical, rotation (errors) | 0 | 0 | | | met |
-| resolution, 1.00 against 0.95 uA (errors) | 0 | 0 | | | met on the schematic; layout pending |
-| resolution_mismatch, 1.00 against 0.92 uA (errors, 16 seeds) | 0 | 0 | 0 | 0 | met |
-| decision_time (ns) | 450 | 263 | 384.5 | 177.5 | met on the schematic; layout pending |
-| hot_leakage (trips) | 0 | | | 0 | met on the schematic; layout pending |
-| power (uW) | 40 | 23.8 | | | met |
-| model_agreement, controller_bench, controller_slack, controller_routed | | | | | not built, listed in signoff/pending |
-| resolution_3pct, stretch (errors, 16 seeds) | 0 | 0 | | | met |
-| clock_2mhz, stretch (errors) | 0 | 0 | | | met |
+| row | limit | tt | slow | fast | hot | status |
+|---|---|---|---|---|---|---|
+| pattern (errors) | 0 | 0 | 0 | 0 | 0 | met |
+| function_typical, rotation (errors) | 0 | 0 | | | | met |
+| resolution, 1.00 against 0.95 uA (errors) | 0 | 0 | | | | met |
+| resolution_mismatch, 1.00 against 0.92 uA (errors, 16 seeds) | 0 | 0 | 0 | 0 | 0 | met |
+| decision_time (ns) | 450 | 251.5 | 368 | 164.5 | 423 | met |
+| hot_leakage (trips) | 0 | | | 0 | | met |
+| power (uW) | 40 | 37.0 | | | | met |
+| model_agreement, controller_bench, controller_slack, controller_routed | | | | | | not built, listed in signoff/pending |
+| resolution_3pct, stretch (errors, 16 seeds) | 0 | 1 | | | | missed in seed 7 |
+| clock_2mhz, stretch (errors) | 0 | 0 | | | | met |
 
 Every whole-circuit deck also prints what the margins rest on. The dead time runs from the winner's fg
 crossing V_trip to steer_b falling, the runner-up margin is the runner-up's lowest fg above V_trip in the
-window, and V_trip comes from a spare QFG cell ramped in reset beside the core. The dead time is read on
-a 0.5 ns grid.
+window, and V_trip comes from a spare QFG cell beside the core, whose fg takes a slow ramp while its
+pull-up is on. The dead time is read on a 0.5 ns grid.
 
-| figure (pattern deck) | tt | slow | fast |
-|---|---|---|---|
-| V_trip (V) | 0.576 | 0.606 | 0.524 |
-| dead time (ns) | 9.0 | 10.5 | 7.5 |
-| runner-up margin above V_trip (mV) | 26.1 | 42.5 | 13.8 |
-| winner's lowest fg (V) | 0.175 | 0.240 | 0.151 |
-| winner's lowest x (V) | 0.571 | 0.205 | 0.971 |
-| decision time, clock edge to valid (ns) | 186.5 | 272 | 126.5 |
+| figure (pattern deck) | tt | slow | fast | hot |
+|---|---|---|---|---|
+| V_trip (V) | 0.665 | 0.691 | 0.633 | 0.580 |
+| dead time (ns) | 7.0 | 11.5 | 5.5 | 7.5 |
+| runner-up margin above V_trip (mV) | 30.8 | 37.2 | 20.4 | 55.7 |
+| winner's lowest fg (V) | 0.259 | 0.308 | 0.204 | 0.215 |
+| winner's lowest x (V) | 0.737 | 0.369 | 1.098 | 0.253 |
+| decision time, clock edge to valid (ns) | 178.5 | 261 | 118 | 295.5 |
+
+The 5% resolution deck at tt gives a dead time of 8.5 ns and a runner-up margin of 10.5 mV. The 8%
+mismatch row gives margins of 18.0 to 36.1 mV at tt, 23.0 to 45.4 mV at slow, 10.0 to 24.5 mV at fast
+and 35.8 to 58.6 mV at hot over its seeds.
 
 The runner-up margin may go negative without an error. The runner-up then crosses V_trip just before
-steering starts, and the lift step carries it back up before its own inverter has regenerated. The
-resolution deck at tt shows 5.4 mV, and the 3% stretch row shows -15.6 to +3.2 mV over its 16 seeds with
-no error.
+steering starts, and the lift step carries it back up before its own inverter has regenerated. In the
+3% stretch row, seed 7 closes the gap between the two inputs far enough that the runner-up latches as
+well and the window ends with two winners. The previous sizes fail the same seed on the extracted core.
 
 Crossings run once outside CI with `signoff sim` (schematic): the pattern and resolution decks at slow
 with vpre 1.0 V (0 errors, V_dif only 0.39 V), the pattern at fast with a 1.62 V supply (0 errors), and
@@ -70,7 +75,7 @@ the QFG block bench at slow with vpre 1.0 V, where fg resets from 0.3 V away to 
 |---|---|---|
 | wta8_mirror | cells/wta8_mirror.spice | self-cascode NMOS mirror, 1:1, bottom devices W=2 L=15 for 0.8% gain sigma |
 | wta8_steer | cells/wta8_steer.spice | two NMOS switches, iout to x (gate steer_b) and to vdd (gate steer) |
-| wta8_qfg | cells/wta8_qfg.spice | C1 1.47 pF, C3 0.16 pF, C2 79 fF and C_lift 20 fF from one 20 fF MIM unit; trip inverter F with an NMOS input and a long pfet pull-up; starved chain to fb; resets and pseudo-resistor |
+| wta8_qfg | cells/wta8_qfg.spice | C1 1.47 pF, C3 0.18 pF, C2 79 fF and C_lift 20 fF from one 20 fF MIM unit; trip inverter F with an NMOS input and a long pfet pull-up, off during precharge; starved chain to fb; resets and pseudo-resistor |
 | wta8_nand | cells/wta8_nand.spice | lift = NAND of fb[7:0], steer = pre OR lift, steer_b, and the reset drivers rst, rst_b |
 | wta8_buffer | cells/wta8_buffer.spice | three tapered inverters from fb to win |
 | wta8_strobe | cells/wta8_strobe.spice | OR of win[7:0] and about 4 ns of delay (tt), giving decided |
@@ -79,8 +84,9 @@ the QFG block bench at slow with vpre 1.0 V, where fg resets from 0.3 V away to 
 | wta8_ctrl | rtl/wta8_ctrl.sv | controller, synthesisable SystemVerilog |
 
 Block figures come from the block decks under `benches/blocks/`, run one corner at a time with
-`make sim BENCH=qfg CORNER=tt` (no row reads them, so `signoff run` leaves them out). At tt the QFG cell regenerates in 6.8 ns from the fg crossing to fb, its kick on fg is 0.41 V
-and its lift step is 124 mV. The NAND takes 0.50 ns from fb to steer_b and the strobe 4.3 ns from win to
+`make sim BENCH=qfg CORNER=tt` (no row reads them, so `signoff run` leaves them out). At tt the QFG cell
+regenerates in 5.3 ns from the fg crossing to fb, its pull-up carries 2.5 uA, its kick on fg is 0.33 V
+and its lift step is 93 mV. The NAND takes 0.50 ns from fb to steer_b and the strobe 4.3 ns from win to
 decided.
 
 ## Schematics
@@ -131,9 +137,11 @@ which is at vpre, and every substrate tap is on vss.
 
 The trip cluster holds F, its pull-up and the starved first stage (MN, MP1, MP2, N1, P1 and PS) without
 guard rings. Its pfets lie in one nwell with an n tap at each end, MP1 and MP2 share their middle
-diffusion, and the nfets above them share one p tap. P1 and N1 have one poly gate, so F's output out
-runs on li alone from the drains of MP1 and MN to that gate, and out_b is a short m1 column. Every other
-device has its own guard ring as its body tie.
+diffusion, and the nfets above them share one p tap. MP1 and PS take their gates from an m1 vss bus
+under the pfet row, and MP2 from a short m1 piece on rst beside it, so the pull-up is off during
+precharge. P1 and N1 have one poly gate, so F's output out runs on li alone from the drains of MP1 and
+MN to that gate, and out_b is a short m1 column. Every other device has its own guard ring as its body
+tie.
 
 The global lines run along the bottom of the row, each only as far as its last tap. Because the NAND
 stands in the middle, fb k and fb 7-k share one line on either side of it. steer, steer_b and lift lie
@@ -168,7 +176,7 @@ included, because the models carry it.
 
 | net | each channel | spread over the eight | largest part |
 |---|---|---|---|
-| fg | 194.4 to 194.9 fF | 0.55 fF | 123 fF to x, parallel to C1; 57 to 59 fF to vss |
+| fg | 195.8 to 196.4 fF | 0.55 fF | 123 fF to x, parallel to C1; 58 to 61 fF to vss |
 | x | 149.2 fF | 0.0 fF | 123 fF to fg; 18 fF to vss |
 | F's output (out) | 1.0 fF | | 0.5 fF to vss |
 | out_b | 5.2 fF | | 2.1 fF to vss, 1.5 fF to rst_b |
@@ -183,16 +191,18 @@ The pattern deck passes on the extracted core at every corner (`signoff run sign
 
 | corner | errors | dead time (ns) | runner-up margin (mV) | decision time (ns) |
 |---|---|---|---|---|
-| tt | 0 | 9.0 | 27.5 | 181.5 |
-| slow | 0 | 5.5 | 58.1 | 260 |
-| fast | 0 | 7.5 | 15.0 | 125 |
-| hot | 0 | 9.5 | 53.3 | 295 |
+| tt | 0 | 7.5 | 30.5 | 179 |
+| slow | 0 | 11.5 | 37.5 | 261 |
+| fast | 0 | 5.5 | 20.3 | 118 |
+| hot | 0 | 7.5 | 55.6 | 295.5 |
 
-The decks of signoff/wta8.toml give at tt (`signoff sim signoff/wta8.toml decision resolution --corner tt`)
-a dead time of 9 ns and a decision time of 255 ns for the decision case, and a dead time of 10.5 ns with
-a runner-up margin of 6.5 mV for the 5% resolution case. The decision case at hot takes 421.5 ns.
-Most of the dead time is still F's regeneration, in which the pull-up of about 1.4 uA charges the
-devices on out and then the starved stage discharges out_b.
+Most of the dead time is F's regeneration. Its output lags the level that fg would give it at rest by
+about C_out over the output conductance of MN and the pull-up, and both scale with the pull-up current.
+The pull-up is off during precharge, which left room in the power row for two L=2.25 pfets in place of
+two L=4. At tt, F's output reaches 0.6 V 2.2 ns after the winner's fg crosses V_trip, out_b falls at
+4.9 ns, fb at 5.5 ns and steer_b at 7.4 ns. The runner-up's lowest fg comes as the winner's fb falls,
+because the winner's kick pulls every fg down by about 1 mV through lift and the lift step follows, so
+the NAND's delay has little effect on the margin.
 
 ## Ports of wta8_core
 
