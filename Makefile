@@ -50,7 +50,7 @@ CROSSINGS := ss_lowcap,ff_cold,ff_hot_low_supply,sf_cold,sf_hot,fs_cold,fs_hot,t
 crossings: cosim
 	mkdir -p $(BUILD)
 	signoff sim benches/crossings.toml mirror qfg logic pattern resolution decision --corner $(CROSSINGS) \
-		-j 6 --out $(BUILD)/signoff/crossings 2>&1 | tee $(BUILD)/crossings.log
+		-j 4 --out $(BUILD)/signoff/crossings 2>&1 | tee $(BUILD)/crossings.log
 
 # the window judge against waveforms with known answers
 test-judge:

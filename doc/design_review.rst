@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, and a second reading of the plan added the cases
-S1 to S5. Each line gives the failing case, its severity, what the design does about it, and the bench or
+S1 to S5. The first whole circuit was then run at the corners and at the crossings of the specification's
+ranges (R9 to R12 and R18), and the plan for the drawn core was read again (R13 and R17). Each line gives the failing case, its severity, what the design does about it, and the bench or
 run that covers it. Benches named here are the decks under ``benches/`` run by ``signoff run
 signoff/wta8.toml``. A case marked open is listed in ``signoff/pending``.
 
@@ -99,3 +100,63 @@ signoff/wta8.toml``. A case marked open is listed in ``signoff/pending``.
        rotation and mismatch benches change their inputs at that edge, the previous winner becoming the
        runner-up, and resolution includes a 2 uA to 0.95 uA step.
      - resolution, rotation, mismatch
+   * - R9
+     - V_trip falls from about 0.61 V at -40 C to 0.48 V at 125 C, so with vpre 1.4 V, high capacitors
+       and a 1.62 V supply on the ff process the decision at 1 uA took 458 ns on the schematic, and no
+       locked corner covered it.
+     - Blocks decision_time
+     - A fourth locked corner, hot (ff, 1.62 V, 125 C, capacitors high, vpre 1.4 V). C_eff came down
+       (C3 at 9 units and C1 at 74) and F got a stronger pull-up that is off during precharge. The
+       extracted core decides in 413.5 ns at hot.
+     - decision, pattern and mismatch at hot on the extracted core
+   * - R10
+     - At hot the winner's x and iout reached 0.40 V before its fg crossed V_trip, the mirror left
+       saturation, and the fg slope fell by 7% over the ramp.
+     - Costs margin on resolution and the model's agreement
+     - C1 at 74 units keeps x higher at the crossing. The extracted core gives iout 0.61 V at the
+       crossing at hot, 0.1 V or more above the mirror's 0.35 V compliance at every corner. The slope
+       still falls by about 6.6% at hot, because x drops below the integrating switch's source level
+       and iout then follows x, so the line's capacitance on iout joins C_x. The mirror's own current
+       moves by under 1%.
+     - every whole-circuit deck prints x_cross_v, iout_cross_v and droop_pct; known answers in
+       ``tests/judge.tcl``
+   * - R11
+     - ``benches/blocks/qfg.sp`` drove the cell through behavioural sources, so its regeneration, kick
+       and lift figures were not the circuit's.
+     - Costs the model's agreement
+     - The block bench drives two channels through the real mirror, steering switches, buffer and
+       NAND, with no behavioural source between blocks. The model's parameters will come from decks on
+       the extracted core.
+     - ``benches/blocks/qfg.sp`` (tregen_ns, kick_v, lift_step_mv)
+   * - R12
+     - At the crossings the runner-up's fg went up to 28 mV below V_trip with no error, because the
+       lift step carried it back before its F regenerated. No figure stated that margin.
+     - Costs margin on resolution and pattern
+     - Every whole-circuit deck prints the runner-up's highest F output against the first chain stage's
+       switching level, and the lift step on the runner-up's fg.
+     - runner_out_v, chain_switch_v, out_margin_mv and lift_step_mv in every whole-circuit deck, on the
+       extracted core; known answers in ``tests/judge.tcl``
+   * - R13
+     - Once the rows simulate the extracted core, a slip made in ``cells/`` alone only breaks LVS and
+       never reaches the simulator.
+     - Blocks the faults check
+     - The circuit fault (channel 3's steering gates exchanged) is made in the schematic and in the
+       layout script alike, with ``build = "make layout"``, and LVS still matches. The layout fault
+       (channel 5's fb via left out) patches the script alone.
+     - faults check of ``signoff/wta8.toml`` (function_typical) and ``signoff/wta8_core.toml`` (lvs)
+   * - R17
+     - A schematic target of 420 ns at hot left no room for the wiring of the drawn core, about 40 fF on x
+       and 17 fF on fg, worth about 50 ns.
+     - Blocks decision_time on the extracted core
+     - The channel carried these loads while it was resized, and the rows now run on the extracted
+       core. The extraction found less than estimated on x and more on fg (52 fF to vss), and 1 fF on
+       F's output once F and its first stage were drawn as one cluster.
+     - decision at every corner on the extracted core
+   * - R18
+     - The dead time was 10.5 to 11 ns at tt, against about 6 ns for the 5% row, and a shorter ramp alone
+       eats the runner-up's margin.
+     - Costs margin on resolution
+     - F's pull-up is gated off during precharge, which paid for two L=2.25 pfets in place of two
+       L=10 within the power row (36.7 uW at tt). The extracted core shows an 8 ns dead time and
+       10.6 mV of margin in the 5% case at tt. Every attempt is recorded in ``doc/failures.rst``.
+     - resolution at tt on the extracted core; dead_ns and margin_mv in every whole-circuit deck

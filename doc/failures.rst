@@ -84,6 +84,24 @@ Hot corner over its limit
   8. C1 at 66 or 84 units with attempt 5: hot 369.5 or 367 ns, iout at the crossing 0.555 or 0.595 V.
      C1 hardly moves the decision time, so 74 units stay for the headroom of iout.
 
+Dead time of the first drawn core
+  The first drawn core gave each device its own guard ring and ran the global lines along the row's
+  bottom on a 1.6 um pitch. Extracted, F's output carried 5.5 fF of wiring against about 3 fF of
+  devices, steer, steer_b and lift 163 to 182 fF each, and fb 65 to 105 fF. The pattern deck still had
+  no error, but the dead time grew from 7.5 to 10.5 ns on the schematic to 18.5 to 34.5 ns, and the
+  runner-up's margin went negative at tt, slow and fast. F, its pull-up and the first chain stage are
+  now one cluster with one well and shared taps, so out runs on li with 1.0 fF. The NAND stands between
+  channels 3 and 4, fb k and fb 7-k share a line, every global line stops at its last tap, steer and
+  steer_b are spaced 8 um apart and lift runs along the top of the arrays. steer and steer_b now carry
+  about 110 fF and lift 84 fF (``make layout-caps`` and the extracted netlist).
+
+fg's parasitic to vss on the drawn core
+  The channel carried an estimate of 17 fF from fg to vss, but the extraction gives about 57 fF: about
+  33 fF from the met3 plate's area and edge to the substrate and about 13 fF from the edge coupling of
+  C3's top plates. Tightening the unit pitch to 4.8 x 3.9 um and trimming the plate to the outer units
+  brought it to 52 fF. The rest is set by the unit size and count, so C3 was sized against the
+  extracted figure instead.
+
 Runner-up margin on the extracted core
   On the extracted core the 5% resolution deck at tt gave a 10.5 ns dead time and only 6.5 mV of
   runner-up margin, the decision deck took 421.5 ns at hot, and the core drew 39.5 uW at tt. About
