@@ -8,7 +8,7 @@ LYP     := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
-SCHEMATICS := wta8_mirror wta8_steer wta8_qfg wta8_nand wta8_buffer wta8_strobe
+SCHEMATICS := wta8_mirror wta8_steer wta8_qfg wta8_trip wta8_nand wta8_buffer wta8_strobe
 
 .PHONY: all cosim layout layout-caps layout-png lint demo test test-judge test-caps test-xschem xschem-check sim crossings clean
 

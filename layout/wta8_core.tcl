@@ -579,6 +579,27 @@ set channel_fg_y $fg_y
 set channel_top [expr {$top_y + 1.7}]
 save wta8_channel
 
+# trip cell
+# The cluster alone, as the benches' V_trip probe, so that they simulate it extracted like the core.
+load wta8_trip
+set trip_vdd {}
+foreach {net pin} [cluster 0 0] {
+    lassign $pin px py
+    if {$net eq "vdd"} {
+        via v1 $px $py
+        via v2 $px $py
+        lappend trip_vdd $px $py
+    } else {
+        label_at $net m1 $px $py 0.23 0.3
+    }
+}
+lassign $trip_vdd vdd_x0 vdd_y vdd_x1
+wire m3 0.4 $vdd_x0 $vdd_y $vdd_x1 $vdd_y
+label_at vdd m1 $vdd_x0 $vdd_y 0.23 0.3
+label_at out li {*}$cluster_out 0.17 0.3
+save wta8_trip
+gds write wta8_trip.gds
+
 # NAND and strobe
 # Both stand right of the row, over the global lines, and reach them through their own risers.
 

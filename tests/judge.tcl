@@ -38,7 +38,7 @@ proc derive {name edits {stub_edits {}}} {
 }
 file copy -force [file join $cases_dir known.sp] [file join $cases_dir swapped.sp] $work
 derive wrong {"let expect\[0\] = 5" "let expect\[0\] = 4"}
-derive missing {"Xprobe probe_stub\n" ""}
+derive missing {"Xprobe probe_out probe_out_b probe_stub\n" ""}
 
 # every new figure moved by about a factor of 2
 derive scaled {
@@ -49,7 +49,7 @@ derive scaled {
 }
 
 # lift and the probe's out_b switch the wrong way
-derive edge {"Xlift lift lift_stub" "Xlift lift lift_falling_stub" "Xprobe probe_stub\n" "Xprobe probe_rising_stub\n"}
+derive edge {"Xlift lift lift_stub" "Xlift lift lift_falling_stub" "Xprobe probe_out probe_out_b probe_stub\n" "Xprobe probe_out probe_out_b probe_rising_stub\n"}
 
 # one net missing each
 derive missing_iout {} {"Viout iout 0" "*Viout iout 0"}
@@ -77,8 +77,8 @@ set cases [list \
 ]
 
 # the net whose absence each missing case must report
-set missing_nets {missing xprobe.out missing_iout xdut.xch5.iout missing_out xdut.xch3.xqfg.out
-    missing_lift xdut.lift missing_out_b xprobe.out_b}
+set missing_nets {missing probe_out missing_iout xdut.xch5.iout missing_out xdut.xch3.xqfg.out
+    missing_lift xdut.lift missing_out_b probe_out_b}
 
 set passed 0
 set failed 0

@@ -64,13 +64,13 @@ Xpre1 pre_ctrl 0 0 vdd_logic vdd_logic pre_n sky130_fd_sc_hd__inv_1
 Xpre2 pre_n 0 0 vdd_logic vdd_logic pre sky130_fd_sc_hd__inv_4
 
 * trip probe
-* A spare QFG cell takes a slow ramp straight on its fg, so its out crossing gives V_trip at this corner.
+* A drawn trip cell, as in every channel, takes a slow ramp on its fg, so its out crossing gives V_trip.
 * rst is low so that its pull-up is on, as in a channel during the window. It has a mismatch draw of its own.
 Vramp ramp 0 pwl(0 {vpre} {tstop} 0.2)
-Xprobe vdd_probe ramp probe_fb 0 0 vdd_probe ramp vdd_probe 0 wta8_qfg
+Xprobe ramp probe_out probe_out_b 0 vdd_probe 0 wta8_trip
 
 * saved nets
-.save v(vdd_core) i(vcore) v(ramp) v(xprobe.out) v(xprobe.out_b) v(xdut.steer_b) v(xdut.lift)
+.save v(vdd_core) i(vcore) v(ramp) v(probe_out) v(probe_out_b) v(xdut.steer_b) v(xdut.lift)
 .save v(win0) v(win1) v(win2) v(win3) v(win4) v(win5) v(win6) v(win7) v(decided) v(pre) v(clk)
 .save v(valid) v(index2) v(index1) v(index0) v(rvalid) v(rindex2) v(rindex1) v(rindex0) v(none) v(multi)
 .save v(xdut.xch0.fg) v(xdut.xch1.fg) v(xdut.xch2.fg) v(xdut.xch3.fg)

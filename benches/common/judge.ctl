@@ -5,14 +5,14 @@ let vhalf = v(vdd_core)[0] / 2
 let total = length(time)
 
 * trip point from the probe
-let probe_low = v(xprobe.out) lt vhalf
+let probe_low = v(probe_out) lt vhalf
 let i_trip = floor(mean(probe_low) * total)
 let vtrip = v(ramp)[i_trip]
 
 * first chain stage's switching level, from the probe's out where its out_b falls
 * out is steep there, so it is interpolated at out_b's crossing of vdd/2.
-let probe_out = v(xprobe.out)
-let probe_out_b = v(xprobe.out_b)
+let probe_out = v(probe_out)
+let probe_out_b = v(probe_out_b)
 let chain_high = probe_out_b gt vhalf
 let i_switch = floor(mean(chain_high) * total)
 let chain_switch_v = -1

@@ -22,7 +22,7 @@ Xch7 channel_stub
 .ends
 Xdut core_stub
 
-Xprobe probe_stub
+Xprobe probe_out probe_out_b probe_stub
 
 Vwin0 win0 0 0
 Vwin1 win1 0 0

@@ -31,7 +31,7 @@ Vcore vdd_core 0 1.8
 * trip probe: the ramp crosses 0.6 V at 1.2 us, where out rises through vdd/2; out_b falls where out
 * has reached 0.70 V
 Vramp ramp 0 pwl(0 1.2 2u 0.2)
-.subckt probe_stub
+.subckt probe_stub out out_b
 Vout out 0 pwl(0 0 1.0u 0 1.2u 0.85 1.2001u 1.8)
 Vout_b out_b 0 pwl(0 1.8 1.1647u 1.8 1.1648u 0)
 .ends
@@ -40,7 +40,7 @@ Vout_b out_b 0 pwl(0 1.8 1.1647u 1.8 1.1648u 0)
 .subckt lift_falling_stub lift l1=0.9u l2=1.9u
 Vlift lift 0 pwl(0 1.8 {l1} 1.8 {l1+10n} 0 1u 0 1.01u 1.8 {l2} 1.8 {l2+10n} 0 2u 0 2.01u 1.8)
 .ends
-.subckt probe_rising_stub
+.subckt probe_rising_stub out out_b
 Vout out 0 pwl(0 0 1.0u 0 1.2u 0.85 1.2001u 1.8)
 Vout_b out_b 0 pwl(0 0 1.1647u 0 1.1648u 1.8)
 .ends
