@@ -68,7 +68,7 @@ test-xschem:
 test-caps:
 	tclsh tests/layout_caps.tcl
 
-test: cosim layout lint test-judge test-caps test-xschem xschem-check
+test: cosim layout lint test-judge test-caps layout-caps test-xschem xschem-check
 	tclsh scripts/signoff_all.tcl $(CONFIGS)
 
 clean:

@@ -1,0 +1,257 @@
+Crossings
+=========
+
+The four locked corners cover the extremes that the rows are judged at. The specification's ranges
+(process, 1.62 to 1.98 V, -40 to 125 C, vpre 1.0 to 1.4 V, passives against transistors) also cross in
+ways that no locked corner reaches, so each block's shortest bench and the three whole-circuit decks
+that carry a margin were run once at each crossing below, outside CI. The crossings are corners of
+``benches/crossings.toml``, which includes ``signoff/wta8.toml``, and one command made every figure on
+this page::
+
+    make crossings
+
+which runs ``signoff sim benches/crossings.toml mirror qfg logic pattern resolution decision --corner
+...`` over all nine crossings and keeps its output in build/crossings.log. The block benches
+(``benches/blocks/``) simulate the schematic leaf cells. The pattern, resolution and decision decks
+simulate the extracted core, as the rows do.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 8 8 8 8 40
+
+   * - Crossing
+     - Process
+     - Supply (V)
+     - Temp (C)
+     - Passives
+     - vpre (V)
+     - Why
+   * - ss_lowcap
+     - ss
+     - 1.62
+     - -40
+     - low
+     - 1.0
+     - the shortest ramp against the slowest logic
+   * - ff_cold
+     - ff
+     - 1.98
+     - -40
+     - low
+     - 1.0
+     - fast transistors, cold
+   * - ff_hot_low_supply
+     - ff
+     - 1.62
+     - 125
+     - low
+     - 1.0
+     - fast and hot at the low supply
+   * - sf_cold, fs_cold
+     - sf, fs
+     - 1.62
+     - -40
+     - high
+     - 1.4
+     - skewed processes with the least headroom
+   * - sf_hot, fs_hot
+     - sf, fs
+     - 1.62
+     - 125
+     - high
+     - 1.4
+     - skewed processes with the longest ramp
+   * - tt_vpre_low, tt_vpre_high
+     - tt
+     - 1.8
+     - 27
+     - typical
+     - 1.0, 1.4
+     - both ends of the precharge range
+
+Whole circuit
+-------------
+
+No deck gave an error at any crossing, so every row that these decks carry (pattern, resolution and
+decision_time) holds there too. Margins are the worst window of the deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - pattern: margin (mV), dead (ns)
+     - resolution 5%: margin (mV), dead (ns)
+     - decision (ns)
+     - iout at crossing (V)
+   * - ss_lowcap
+     - -4.0, 11
+     - -10.4, 12
+     - 148.5
+     - 0.73
+   * - ff_cold
+     - 12.8, 4.5
+     - 3.8, 5.5
+     - 126.5
+     - 1.13
+   * - ff_hot_low_supply
+     - 17.8, 7
+     - 3.1, 8.5
+     - 182.5
+     - 0.89
+   * - sf_cold
+     - 48.2, 9
+     - 19.5, 10.5
+     - 382.5
+     - 0.67
+   * - sf_hot
+     - 57.9, 7.5
+     - 26.7, 9
+     - 426
+     - 0.56
+   * - fs_cold
+     - 41.3, 9
+     - 15.3, 11
+     - 343
+     - 0.69
+   * - fs_hot
+     - 48.6, 9
+     - 20.3, 10
+     - 393.5
+     - 0.65
+   * - tt_vpre_low
+     - 12.4, 7
+     - 1.1, 8
+     - 165
+     - 0.96
+   * - tt_vpre_high
+     - 48.4, 6.5
+     - 21.3, 7.5
+     - 327
+     - 0.87
+
+The longest decision is 426 ns at sf_hot, within the 450 ns of the specification. The winner's iout
+stays at least 0.2 V above the mirror's 0.35 V compliance at every crossing. With vpre at 1.0 V the
+5% case keeps little or no margin above V_trip (-10.4 mV at ss_lowcap, 1.1 mV at tt_vpre_low), and the
+lift step carries the runner-up back before it regenerates: its F output stays at least 154 mV under
+the first chain stage's switching level at every crossing. The 5% row is set at the typical corner with
+vpre 1.2 V, where the margin is 11.9 mV, so this is a property of the low end of the vpre range rather
+than a missed row. A designer who runs the block at vpre 1.0 V should expect its resolution to sit
+nearer 8% than 5%.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - mirror gain error (%)
+     - mirror error at 0.35 V (%)
+     - QFG V_trip (V)
+     - QFG pull-up (uA)
+     - QFG regeneration (ns)
+     - QFG kick (V)
+     - QFG reset error (mV)
+     - NAND fb to steer_b (ns)
+     - strobe (ns)
+   * - ss_lowcap
+     - 0.12
+     - -0.56
+     - 0.697
+     - 1.38
+     - 7.5
+     - 0.29
+     - 0.0005
+     - 0.75
+     - 5.4
+   * - ff_cold
+     - 0.16
+     - -0.60
+     - 0.720
+     - 4.29
+     - 3.2
+     - 0.35
+     - 0.0000
+     - 0.32
+     - 2.6
+   * - ff_hot_low_supply
+     - 0.16
+     - -0.76
+     - 0.586
+     - 2.07
+     - 5.6
+     - 0.29
+     - 0.0000
+     - 0.45
+     - 5.4
+   * - sf_cold
+     - 0.16
+     - -0.59
+     - 0.643
+     - 1.27
+     - 6.6
+     - 0.30
+     - 0.0000
+     - 0.82
+     - 4.8
+   * - sf_hot
+     - 0.17
+     - -0.77
+     - 0.554
+     - 1.47
+     - 6.4
+     - 0.30
+     - 0.0000
+     - 0.67
+     - 6.3
+   * - fs_cold
+     - 0.11
+     - -0.57
+     - 0.724
+     - 1.82
+     - 7.4
+     - 0.31
+     - 0.0000
+     - 0.66
+     - 4.6
+   * - fs_hot
+     - 0.12
+     - -0.77
+     - 0.636
+     - 1.99
+     - 7.9
+     - 0.30
+     - 0.0000
+     - 0.62
+     - 6.4
+   * - tt_vpre_low
+     - 0.14
+     - -0.58
+     - 0.669
+     - 2.48
+     - 5.3
+     - 0.33
+     - 0.0000
+     - 0.50
+     - 4.3
+   * - tt_vpre_high
+     - 0.14
+     - -0.58
+     - 0.669
+     - 2.48
+     - 5.3
+     - 0.33
+     - 0.0000
+     - 0.50
+     - 4.3
+
+Every block works at every crossing: the mirror keeps its gain within 0.2% and its output within 0.8%
+down to 0.35 V, the QFG cell resets fg to within 0.001 mV of vpre in the 400 ns of precharge (the slow,
+cold case with vpre at 1.0 V included), its kick stays under 0.45 V and its runner-up never latches in
+the block bench, and the NAND and the strobe keep their order (the strobe always follows fb to
+steer_b by more than 1.8 ns). The mirror's off current reaches 155 pA at 125 C, which moves an idle fg by
+well under 1 mV in a window.
+
+The QFG block bench takes about 13 minutes at ff_cold against under a minute elsewhere: its DC sweep of
+the trip cell needs gmin stepping at almost every point there. It converges, and its figures are listed
+above.

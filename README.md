@@ -23,51 +23,75 @@ behind moves away from its trip point instead of latching late.
 
 ## Results
 
-Every deck of signoff/wta8.toml simulates the extracted core, and every figure below comes from
-`signoff sim signoff/wta8.toml BENCH --corner C`. The corners are tt (1.8 V, 27 C, vpre 1.2 V), slow (ss,
+Every deck of signoff/wta8.toml simulates the extracted core (Magic's capacitance extraction of
+layout/wta8_core.tcl), with the benches' V_trip probe (the drawn trip cell) and the kit inverters that
+drive pre extracted as well. Every figure below comes from one run, `signoff run signoff/wta8.toml`, which
+ended SIGNOFF OPEN with every built row met. The corners are tt (1.8 V, 27 C, vpre 1.2 V), slow (ss,
 1.62 V, -40 C, res and cap high, vpre 1.4 V), fast (ff, 1.98 V, 125 C, res and cap low, vpre 1.0 V) and
 hot (ff, 1.62 V, 125 C, res and cap high, vpre 1.4 V). Mismatch rows run 16 fixed seeds at each of their
 corners.
 
 | row | limit | tt | slow | fast | hot | status |
 |---|---|---|---|---|---|---|
-| pattern (errors) | 0 | 0 | 0 | 0 | 0 | met |
-| function_typical, rotation (errors) | 0 | 0 | | | | met |
-| resolution, 1.00 against 0.95 uA (errors) | 0 | 0 | | | | met |
-| resolution_mismatch, 1.00 against 0.92 uA (errors, 16 seeds) | 0 | 0 | 0 | 0 | 0 | met |
-| decision_time (ns) | 450 | 251.5 | 368 | 164.5 | 423 | met |
-| hot_leakage (trips) | 0 | | | 0 | | met |
-| power (uW) | 40 | 37.0 | | | | met |
+| pattern (errors) | 0 | 0 | 0 | 0 | 0 | met, extracted |
+| function_typical, rotation (errors) | 0 | 0 | | | | met, extracted |
+| resolution, 1.00 against 0.95 uA (errors) | 0 | 0 | | | | met, extracted |
+| resolution_mismatch, 1.00 against 0.92 uA (errors, 16 seeds) | 0 | 0 | 0 | 0 | 0 | met, extracted |
+| decision_time (ns) | 450 | 245 | 360 | 160 | 413.5 | met, extracted |
+| hot_leakage (trips) | 0 | | | 0 | | met, extracted |
+| power (uW) | 40 | 36.7 | | | | met, extracted |
 | model_agreement, controller_bench, controller_slack, controller_routed | | | | | | not built, listed in signoff/pending |
-| resolution_3pct, stretch (errors, 16 seeds) | 0 | 1 | | | | missed in seed 7 |
-| clock_2mhz, stretch (errors) | 0 | 0 | | | | met |
+| resolution_3pct, stretch (errors, 16 seeds) | 0 | 1 | | | | missed in one seed, extracted |
+| clock_2mhz, stretch (errors) | 0 | 0 | | | | met, extracted |
 
-Every whole-circuit deck also prints what the margins rest on. The dead time runs from the winner's fg
-crossing V_trip to steer_b falling, the runner-up margin is the runner-up's lowest fg above V_trip in the
-window, and V_trip comes from a spare QFG cell beside the core, whose fg takes a slow ramp while its
-pull-up is on. The dead time is read on a 0.5 ns grid.
+Every whole-circuit deck also prints what the margins rest on:
 
-| figure (pattern deck) | tt | slow | fast | hot |
-|---|---|---|---|---|
-| V_trip (V) | 0.665 | 0.691 | 0.633 | 0.580 |
-| dead time (ns) | 7.0 | 11.5 | 5.5 | 7.5 |
-| runner-up margin above V_trip (mV) | 30.8 | 37.2 | 20.4 | 55.7 |
-| winner's lowest fg (V) | 0.259 | 0.308 | 0.204 | 0.215 |
-| winner's lowest x (V) | 0.737 | 0.369 | 1.098 | 0.253 |
-| decision time, clock edge to valid (ns) | 178.5 | 261 | 118 | 295.5 |
+| figure | meaning |
+|---|---|
+| vtrip_v | V_trip, where the probe's out crosses vdd/2 while its fg takes a slow ramp with the pull-up on |
+| dead_ns | from the winner's fg crossing V_trip to steer_b falling, on a 0.5 ns grid |
+| margin_mv | the runner-up's lowest fg above V_trip in the window |
+| fg_min_v, x_min_v | the winner's lowest fg and x, after its kick |
+| x_cross_v, iout_cross_v | the winner's x and iout at its last step above V_trip |
+| droop_pct | how much the winner's fg slope in the last quarter of its ramp falls short of the first quarter's |
+| chain_switch_v | the probe's out where its first chain stage switches |
+| runner_out_v, out_margin_mv | the runner-up's highest F output, and how far that stays under chain_switch_v |
+| lift_step_mv | the step on the runner-up's fg as lift rises |
 
-The 5% resolution deck at tt gives a dead time of 8.5 ns and a runner-up margin of 10.5 mV. The 8%
-mismatch row gives margins of 18.0 to 36.1 mV at tt, 23.0 to 45.4 mV at slow, 10.0 to 24.5 mV at fast
-and 35.8 to 58.6 mV at hot over its seeds.
+The worst window of each deck is printed, so a figure that falls in both directions is taken at its
+worse end. `tests/judge.tcl` feeds these measurements with waveform stand-ins of known answer: in both
+window orders, with every new figure moved by about a factor of 2, with lift and the first chain stage
+switching the wrong way, and with each probed net missing, which must stop the deck with an error.
 
-The runner-up margin may go negative without an error. The runner-up then crosses V_trip just before
-steering starts, and the lift step carries it back up before its own inverter has regenerated. In the
-3% stretch row, seed 7 closes the gap between the two inputs far enough that the runner-up latches as
-well and the window ends with two winners. The previous sizes fail the same seed on the extracted core.
+| figure | pattern tt | pattern slow | pattern fast | pattern hot | decision hot | resolution tt |
+|---|---|---|---|---|---|---|
+| V_trip (V) | 0.664 | 0.689 | 0.632 | 0.578 | 0.578 | 0.666 |
+| dead time (ns) | 6.5 | 10.5 | 5.0 | 6.5 | 6.0 | 8.0 |
+| runner-up margin (mV) | 31.2 | 39.8 | 21.0 | 57.1 | 152.8 | 11.9 |
+| winner's lowest fg (V) | 0.251 | 0.303 | 0.195 | 0.210 | 0.214 | 0.244 |
+| winner's lowest x (V) | 0.732 | 0.367 | 1.092 | 0.252 | 0.257 | 0.723 |
+| winner's iout at its crossing (V) | 0.938 | 0.686 | 1.185 | 0.599 | 0.603 | 0.920 |
+| fg slope droop (%) | -0.3 | -0.3 | 1.0 | 5.8 | 6.7 | -0.2 |
+| runner-up's F output under the chain's level (mV) | 645 | 751 | 462 | 533 | 566 | 560 |
+| lift step on the runner-up (mV) | 85 | 79 | 88 | 80 | 81 | 84 |
+| decision time, clock edge to valid (ns) | 175 | 256.5 | 115.5 | 290 | 413.5 | 245 |
 
-Crossings run once outside CI with `signoff sim` (schematic): the pattern and resolution decks at slow
-with vpre 1.0 V (0 errors, V_dif only 0.39 V), the pattern at fast with a 1.62 V supply (0 errors), and
-the QFG block bench at slow with vpre 1.0 V, where fg resets from 0.3 V away to within 0.006 mV.
+The winner's iout stays at least 0.1 V above the mirror's 0.35 V compliance at its crossing at every
+corner. At hot the fg slope still falls by about 6% over the ramp. That is not the mirror, whose current
+moves by under 1%: x falls below the integrating switch's source level, iout follows it, and the
+capacitance on iout joins x's.
+
+Over the 16 seeds of the 8% mismatch row the runner-up margin is 19.5 to 34.2 mV at tt, 23.4 to 42.7 mV
+at slow, 10.7 to 24.1 mV at fast and 39.6 to 57.7 mV at hot, and the decision time reaches 417.5 ns at
+hot. In the 3% stretch row one of the 16 seeds ends a window with two winners. The stretch row gates
+nothing and stays in as a listed miss.
+
+The runner-up margin may go negative without an error, as in the power deck, whose eight inputs lie
+between 0.9 and 1.1 uA. The runner-up then crosses V_trip just before steering starts, and the lift step
+carries it back up before its own inverter has regenerated, which out_margin_mv shows.
+
+The crossings of the specification's ranges beyond these corners are in
+[doc/crossings.rst](doc/crossings.rst).
 
 ## Blocks
 
@@ -76,6 +100,7 @@ the QFG block bench at slow with vpre 1.0 V, where fg resets from 0.3 V away to 
 | wta8_mirror | cells/wta8_mirror.spice | self-cascode NMOS mirror, 1:1, bottom devices W=2 L=15 for 0.8% gain sigma |
 | wta8_steer | cells/wta8_steer.spice | two NMOS switches, iout to x (gate steer_b) and to vdd (gate steer) |
 | wta8_qfg | cells/wta8_qfg.spice | C1 1.47 pF, C3 0.18 pF, C2 79 fF and C_lift 20 fF from one 20 fF MIM unit; trip inverter F with an NMOS input and a long pfet pull-up, off during precharge; starved chain to fb; resets and pseudo-resistor |
+| wta8_trip | cells/wta8_trip.spice | F, its pull-up and the first chain stage alone, as drawn in every channel; the benches' V_trip probe |
 | wta8_nand | cells/wta8_nand.spice | lift = NAND of fb[7:0], steer = pre OR lift, steer_b, and the reset drivers rst, rst_b |
 | wta8_buffer | cells/wta8_buffer.spice | three tapered inverters from fb to win |
 | wta8_strobe | cells/wta8_strobe.spice | OR of win[7:0] and about 4 ns of delay (tt), giving decided |
@@ -91,7 +116,7 @@ decided.
 
 ## Schematics
 
-The six leaf cells are also drawn in xschem under `xschem/`, each with its own symbol, using the kit's
+The six leaf cells and the trip cell are also drawn in xschem under `xschem/`, each with its own symbol, using the kit's
 device symbols (`sky130_fd_pr/nfet_01v8.sym`, `pfet_01v8.sym` and `cap_mim_m3_1.sym`). The SPICE under
 `cells/` stays the source that the benches simulate. A schematic carries the same device names, sizes,
 junction areas, net names and port order as its cell, and the sizing reason of every device stands
@@ -123,7 +148,9 @@ planted mismatches of `tests/cases/xschem/planted.txt` and with stand-ins for th
 ![wta8_core](doc/wta8_core.png)
 
 The core is drawn by one Magic script, `layout/wta8_core.tcl`, which `make layout` runs to write
-build/layout/wta8_core.gds. It places Magic's sky130 device generators and joins them with straight
+build/layout/wta8_core.gds. The same script writes build/layout/wta8_trip.gds, the trip cluster of a
+channel drawn alone, which the benches use as their V_trip probe. Its devices are those of wta8_qfg, so
+LVS of the core and of the trip cell holds both schematics to the script's one set of sizes. It places Magic's sky130 device generators and joins them with straight
 wires of its own. The MIM unit counts and the sizes of F, its pull-up and the first chain stage are
 variables at the top of the script, and the cells in cells/ must carry the same values.
 
@@ -146,7 +173,8 @@ tie.
 The global lines run along the bottom of the row, each only as far as its last tap. Because the NAND
 stands in the middle, fb k and fb 7-k share one line on either side of it. steer_b lies 4 um above rst_b
 and steer another 8 um higher, nearest the channels. The fb lines are on a 2.4 um pitch and the rest on
-1.6 um. Each steering gate riser stops at its own line and keeps 2 um from its neighbours. In the NAND
+1.6 um. Both steering gate risers of a channel cross both steering lines and keep 2 um from their
+neighbours, so the line that each gate takes is set by one via in the placement loop. In the NAND
 block the risers of steer and steer_b stand right of the device rows, 5 um apart, so that they do not
 run beside each other, vdd or rst_b over the block's whole height.
 
@@ -169,12 +197,12 @@ lines, by vias placed in the core's placement loop, so a per-channel slip is a s
 | command | does |
 |---|---|
 | `make layout` | draws the core into build/layout |
-| `signoff run signoff/wta8_core.toml` | DRC in KLayout and Magic, LVS, extraction and the pattern deck on the extracted core |
+| `signoff run signoff/wta8_core.toml` | DRC in KLayout and Magic, LVS and extraction of the core and the trip cell, the pattern deck on the extracted core, and the layout fault |
 | `make layout-caps` | extracts the core and prints the capacitance on each channel's fg and x |
 | `make layout-png` | redraws doc/wta8_core.png |
 
-The core measures 568.3 x 147.2 um (0.084 mm2). DRC is clean in both decks and LVS matches 308 merged
-devices and 21 ports. The probed inner nets are labelled in the top cell under their flat names
+The core measures 568.3 x 147.2 um (0.084 mm2) and the trip cell 71.7 um2. DRC is clean in both decks
+and LVS matches for both cells (`signoff run signoff/wta8_core.toml`, which ends SIGNOFF PASS). The probed inner nets are labelled in the top cell under their flat names
 (xch0_fg, xch0_x, xch0_iout, xch0_xqfg_out, steer_b, lift and steer), because `signoff` rewrites a
 probe such as v(xdut.xch0.fg) to xdut.xch0_fg, and under a layout fault only labels name the nets.
 
@@ -184,17 +212,17 @@ included, because the models carry it.
 
 | net | each channel | spread over the eight | largest part |
 |---|---|---|---|
-| fg | 182.0 to 182.9 fF | 0.84 fF | 120.5 fF to x, parallel to C1, and 52.2 to 53.0 fF to vss |
+| fg | 183.4 to 184.2 fF | 0.84 fF | 120.5 fF to x, parallel to C1, and 53.7 to 54.5 fF to vss |
 | x | 146.2 fF | 0.0 fF | 120.5 fF to fg and 18.7 fF to vss |
 | F's output (out) | 1.0 fF | | 0.5 fF to vss |
 | out_b | 5.2 fF | | 2.1 fF to vss and 1.5 fF to rst_b |
 | fb | 48 to 65 fF | | the line to the NAND |
-| steer, steer_b | 107, 111 fF | | 50 and 47 fF to vss, mostly the line, and 14 fF between the two |
+| steer, steer_b | 113, 112 fF | | 53 and 45 fF to vss, mostly the line, and about 14 fF between the two |
 | lift | 84 fF | | 63 fF to vss, mostly the line along the top |
 
 Each unit's top plate adds about 1.6 fF of edge coupling to its bottom plate in Magic's extraction,
-which accounts for most of the fg to x figure. Of the 52 fF from fg to vss, about 13 fF is this edge
-coupling on C3's eight units and about 33 fF is the met3 plate itself over the substrate (1870 um2 and
+which accounts for most of the fg to x figure. Of the 54 fF from fg to vss, about 15 fF is this edge
+coupling on C3's nine units and about 33 fF is the met3 plate itself over the substrate (1870 um2 and
 250 um of edge). The plate can only shrink further with fewer units or a smaller unit. Channels 0 and 4
 carry 0.8 fF more on fg than the others because the dummy column at the left end of their group stands
 1.2 um from their plate.
@@ -203,10 +231,10 @@ The pattern deck passes on the extracted core at every corner (`signoff run sign
 
 | corner | errors | dead time (ns) | runner-up margin (mV) | decision time (ns) |
 |---|---|---|---|---|
-| tt | 0 | 7.5 | 30.5 | 179 |
-| slow | 0 | 11.5 | 37.5 | 261 |
-| fast | 0 | 5.5 | 20.3 | 118 |
-| hot | 0 | 7.5 | 55.6 | 295.5 |
+| tt | 0 | 6.5 | 31.2 | 175 |
+| slow | 0 | 10.5 | 39.8 | 256.5 |
+| fast | 0 | 5.0 | 21.0 | 115.5 |
+| hot | 0 | 6.5 | 57.1 | 290 |
 
 Most of the dead time is F's regeneration. Its output lags the level that fg would give it at rest by
 about C_out over the output conductance of MN and the pull-up, and both scale with the pull-up current.
@@ -247,18 +275,28 @@ the right index or none, never a mixture of two indices.
 
 ```
 make demo           # the pattern through the whole circuit at tt: winner, index and decision time
-make layout         # the drawn core, build/layout/wta8_core.gds
-make test           # signoff run, whole, on each configuration in signoff/
+make layout         # the drawn core and trip cell, build/layout/*.gds
+make layout-caps    # each channel's extracted capacitance on fg and x, and its spread
+make test           # the tests below, then signoff run, whole, on each configuration in signoff/
 make xschem-check   # the drawn schematics against the SPICE cells
+make crossings      # block benches and whole-circuit decks at the crossings, outside CI
 ```
 
 `make sim BENCH=rotation CORNER=slow` runs one deck at one corner while working. `make test` first runs
 `tests/judge.tcl`, which feeds the window judge of the decks (`benches/common/judge.ctl`) with waveform
-stand-ins of known answer, in both window orders, with a wrong expectation and with a missing net. The tests need the
-project's sign-off command `signoff`, which supplies the kit's models, corners and mismatch seeds to the
-decks. Only SIGNOFF PASS, its last line, is signed off. While rows stand in `signoff/pending` the run
-ends SIGNOFF OPEN. `make test` also needs ngspice 45 with its Icarus co-simulation library, Icarus
-Verilog, Verilator for the lint, xschem and netgen for the schematic check, and sky130A under PDK_ROOT. The controller runs inside the decks through
-ngspice's d_cosim, compiled by `make`.
+stand-ins of known answer, then the tests of the capacitance report and of the schematic check, and
+prints each channel's extracted capacitance. The tests need the project's sign-off command `signoff`,
+which supplies the kit's models, corners and mismatch seeds to the decks and extracts the drawn cells.
+Only SIGNOFF PASS, its last line, is signed off. While rows stand in `signoff/pending` the run ends
+SIGNOFF OPEN. `make test` also needs ngspice 45 with its Icarus co-simulation library, Icarus Verilog,
+Verilator for the lint, Magic, KLayout and netgen for the layout, xschem for the schematic check, and
+sky130A under PDK_ROOT. The controller runs inside the decks through ngspice's d_cosim, compiled by
+`make`.
 
-A whole `.ci/run` took about 3 minutes on 8 cores.
+Two planted faults run in `signoff run`, each a patch applied to a copy with `make layout` after it.
+`tests/faults/swapped_steering.patch` exchanges channel 3's steering gates in the schematic and the
+layout alike, so LVS still matches and function_typical must fail on the extracted core.
+`tests/faults/fb_via_missing.patch` leaves channel 5's fb via out of the layout alone, and LVS must
+fail.
+
+CI_TIME_LINE
