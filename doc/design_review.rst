@@ -113,7 +113,7 @@ signoff/wta8.toml``. A case marked open is listed in ``signoff/pending``.
      - At hot the winner's x and iout reached 0.40 V before its fg crossed V_trip, the mirror left
        saturation, and the fg slope fell by 7% over the ramp.
      - Costs margin on resolution and the model's agreement
-     - C1 at 74 units keeps x higher at the crossing. The extracted core gives iout 0.61 V at the
+     - C1 at 74 units keeps x higher at the crossing. The extracted core gives iout 0.60 V at the
        crossing at hot, 0.1 V or more above the mirror's 0.35 V compliance at every corner. The slope
        still falls by about 6.6% at hot, because x drops below the integrating switch's source level
        and iout then follows x, so the line's capacitance on iout joins C_x. The mirror's own current
@@ -158,5 +158,5 @@ signoff/wta8.toml``. A case marked open is listed in ``signoff/pending``.
      - Costs margin on resolution
      - F's pull-up is gated off during precharge, which paid for two L=2.25 pfets in place of two
        L=10 within the power row (36.7 uW at tt). The extracted core shows an 8 ns dead time and
-       10.6 mV of margin in the 5% case at tt. Every attempt is recorded in ``doc/failures.rst``.
+       11.9 mV of margin in the 5% case at tt. Every attempt is recorded in ``doc/failures.rst``.
      - resolution at tt on the extracted core; dead_ns and margin_mv in every whole-circuit deck

@@ -108,7 +108,7 @@ The crossings of the specification's ranges beyond these corners are in
 | wta8_core | cells/wta8_core.spice | eight channels, the NAND and the strobe; drawn by layout/wta8_core.tcl |
 | wta8_ctrl | rtl/wta8_ctrl.sv | controller, synthesisable SystemVerilog |
 
-Block figures come from the block decks under `benches/blocks/`, run one corner at a time with
+Block figures come from the block decks under `benches/blocks/`, which simulate the schematic leaf cells, run one corner at a time with
 `make sim BENCH=qfg CORNER=tt` (no row reads them, so `signoff run` leaves them out). At tt the QFG cell
 regenerates in 5.3 ns from the fg crossing to fb, its pull-up carries 2.5 uA, its kick on fg is 0.33 V
 and its lift step is 93 mV. The NAND takes 0.50 ns from fb to steer_b and the strobe 4.3 ns from win to
