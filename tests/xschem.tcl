@@ -130,6 +130,17 @@ proc stub {name body} {
 
 set passed 0
 set failed 0
+# a case that must make the check fail, with a message matching expected
+proc expect_failure {name status output expected} {
+    set problem ""
+    if {$status != 1} {
+        set problem "the check exited with $status, not 1"
+    } elseif {![regexp -- $expected $output]} {
+        set problem "the check did not print /$expected/"
+    }
+    verdict $name $problem $output
+}
+
 proc verdict {name problem output} {
     global passed failed
     if {$problem eq ""} {
@@ -167,13 +178,7 @@ foreach line [split [read $handle] \n] {
         continue
     }
     lassign [run_check "" -schematics $copy -work [file join $work $name netlists] $cell] status output
-    set problem ""
-    if {$status != 1} {
-        set problem "the check exited with $status, not 1"
-    } elseif {![regexp -- $expected $output]} {
-        set problem "the check did not print /$expected/"
-    }
-    verdict $name $problem $output
+    expect_failure $name $status $output $expected
 }
 close $handle
 
@@ -221,13 +226,7 @@ foreach {name path expected} [list \
     no_report     $silent_netgen:$env(PATH)  {netgen wrote no report} \
     unread_report $garbled_netgen:$env(PATH) {report has no final result}] {
     lassign [run_check $path -work [file join $work $name] wta8_mirror] status output
-    set problem ""
-    if {$status != 1} {
-        set problem "the check exited with $status, not 1"
-    } elseif {![regexp -- $expected $output]} {
-        set problem "the check did not print /$expected/"
-    }
-    verdict $name $problem $output
+    expect_failure $name $status $output $expected
 }
 
 puts "xschem tests: $passed passed, $failed failed"
