@@ -38,16 +38,16 @@ lint:
 	verilator --lint-only -Wall -Wno-DECLFILENAME rtl/wta8_ctrl.sv
 
 # pattern through the whole circuit at one corner
-demo: cosim
+demo: cosim layout
 	tclsh scripts/demo.tcl $(CORNER)
 
 # one bench at one corner, while working: make sim BENCH=rotation CORNER=slow
-sim: cosim
+sim: cosim layout
 	signoff sim signoff/wta8.toml $(BENCH) --corner $(CORNER)
 
 # each block's shortest bench and the whole circuit at the crossings, outside CI
 CROSSINGS := ss_lowcap,ff_cold,ff_hot_low_supply,sf_cold,sf_hot,fs_cold,fs_hot,tt_vpre_low,tt_vpre_high
-crossings: cosim
+crossings: cosim layout
 	mkdir -p $(BUILD)
 	signoff sim benches/crossings.toml mirror qfg logic pattern resolution decision --corner $(CROSSINGS) \
 		-j 4 --out $(BUILD)/signoff/crossings 2>&1 | tee $(BUILD)/crossings.log

@@ -18,6 +18,6 @@ foreach name $wanted {
         exit 1
     }
 }
-puts "pattern at $corner (schematic): winner channel [dict get $found winner], index [dict get $found index],\
+puts "pattern at $corner (extracted core): winner channel [dict get $found winner], index [dict get $found index],\
 decision [format %.1f [dict get $found time_ns]] ns, errors [dict get $found errors]"
 puts "dead time [format %.1f [dict get $found dead_ns]] ns, runner-up margin [format %.1f [dict get $found margin_mv]] mV"
