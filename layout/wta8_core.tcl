@@ -1,32 +1,38 @@
 # wta8_core layout, drawn from Magic's sky130 device generators and straight wires
 
+# Sizes are those of cells/wta8_qfg.spice and cells/wta8_trip.spice, whose comments give the reasons;
+# LVS holds the drawn cells to them.
+
 # unit counts of the 3 x 3 um MIM unit
-set units_c1 74
-set units_c3 9
-set units_c2 4
-set units_lift 1
+set units_c1 74   ;# C1, x to fg: keeps the winner's iout clear of the mirror's compliance at hot
+set units_c3 9    ;# C3, fg to vss: sets C_eff, and with it the decision time at hot
+set units_c2 4    ;# C2, fb to fg: the latch kick, under 0.45 V at fast
+set units_lift 1  ;# C_lift, lift to fg: a lift step of tens of mV
 
 # trip inverter F, its pull-up and the first chain stage
-set f_input_w 2
-set f_input_l 1
-set f_pullup_w 0.42
-set f_pullup_l 2.25
-set chain_n_w 0.42
-set chain_p_w 0.42
-set starve_l 8
+set f_input_w 2       ;# MN: W/L 2 puts the trip point near 0.6 V
+set f_input_l 1       ;# MN: short L keeps the Miller load on out near 3 fF
+set f_pullup_w 0.42   ;# MP1 and MP2: minimum width, the current is set by L
+set f_pullup_l 2.25   ;# MP1 and MP2: about 2.5 uA at tt, which sets most of the dead time
+set chain_n_w 0.42    ;# N1: minimum, light load on out
+set chain_p_w 0.42    ;# P1: minimum, light load on out
+set starve_l 8        ;# PS: starve current about 1.4 uA at tt
 
-# floorplan
+# floorplan, in um
+# 10 rows per column: C2 takes one column (6 dummies), C3 with C_lift one, C1 eight (6 dummies), so
+# every channel has 10 columns of 100 sites, plus a ring row of dummies above and below.
 set cap_rows 10
-set cap_dx 4.8
-set cap_dy 3.9
-set ring_dy 4.8
+set cap_dx 4.8      ;# column pitch: the 3 um plate, the bottom-plate contact at its right, MIM spacing
+set cap_dy 3.9      ;# row pitch: the 3 um plate and the 0.84 um MIM-to-MIM spacing
+set ring_dy 4.8     ;# array to ring row: room for the m4-to-m5 vias of the nets that leave across it
 # the device rows set the channel width, and the gap between arrays takes up the rest
 set channel_gap 14.6
-set device_gap 1.4
-set track_pitch 0.8
-set riser_pitch 0.9
+set device_gap 1.4  ;# between guard rings of neighbouring devices, clear of an nfet ring by a pfet well
+set track_pitch 0.8 ;# m3 tracks 0.4 wide with their via2 pads, at the m3 spacing
+set riser_pitch 0.9 ;# m4 risers with their via3 pads, at the m4 spacing
+# F's out and the first stage's out_b take the tracks nearest the trip cluster: the dead time grows
+# with their capacitance.
 set close_nets {out out_b}
-set global_pitch 1.6
 
 set out_dir build/layout
 file mkdir $out_dir
