@@ -299,4 +299,4 @@ layout alike, so LVS still matches and function_typical must fail on the extract
 `tests/faults/fb_via_missing.patch` leaves channel 5's fb via out of the layout alone, and LVS must
 fail.
 
-A whole `.ci/run` on a clean clone took 6 minutes 10 seconds on 8 cores (`make test` 370 s, of which the spec rows of signoff/wta8.toml took 252 s and its fault 67 s).
+A whole `.ci/run` on a clean clone took 6 minutes 23 seconds on 8 cores (`make test` 383 s, of which the spec rows of signoff/wta8.toml took 273 s and its fault 62 s).
