@@ -31,9 +31,12 @@ module wta8_ctrl (
   assign pre = !(clk && run);
 
   // Decision
-  always_ff @(posedge decided or posedge pre)
-    if (pre) won <= '0;
-    else     won <= win;
+  // rst_n clears the copy too, because a reset at power-up can hold pre high from the start and never give
+  // it a rising edge.
+  always_ff @(posedge decided or posedge pre or negedge rst_n)
+    if (!rst_n)   won <= '0;
+    else if (pre) won <= '0;
+    else          won <= win;
 
   assign valid = one_hot(won);
   assign index = encode(won);
@@ -54,15 +57,17 @@ module wta8_ctrl (
   assign multi        = !one_hot(frame_win) && (frame_win != '0);
 
   function automatic logic one_hot(input logic [7:0] bits);
-    return (bits != '0) && ((bits & (bits - 8'd1)) == '0);
+    logic [7:0] lower;
+    lower = bits - 8'd1;
+    one_hot = (bits != 8'd0) && ((bits & lower) == 8'd0);
   endfunction
 
   function automatic logic [2:0] encode(input logic [7:0] bits);
     logic [2:0] position;
-    position = '0;
-    for (int k = 0; k < 8; k++)
-      if (bits[k]) position = position | 3'(k);
-    return one_hot(bits) ? position : 3'd0;
+    position[2] = |bits[7:4];
+    position[1] = |{bits[7:6], bits[3:2]};
+    position[0] = |{bits[7], bits[5], bits[3], bits[1]};
+    encode = one_hot(bits) ? position : 3'd0;
   endfunction
 
 endmodule
