@@ -10,7 +10,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 SCHEMATICS := wta8_mirror wta8_steer wta8_qfg wta8_trip wta8_nand wta8_buffer wta8_strobe
 
-.PHONY: all cosim layout layout-caps layout-png lint demo test test-judge test-caps test-xschem xschem-check sim crossings clean
+.PHONY: all cosim layout layout-caps layout-png lint demo test test-judge test-caps test-xschem test-model test-controller \
+	xschem-check sim crossings controller-bench clean
 
 all: cosim
 
@@ -36,6 +37,10 @@ layout-png: $(GDS)
 
 lint:
 	verilator --lint-only -Wall -Wno-DECLFILENAME rtl/wta8_ctrl.sv
+
+# the controller around the core's model in Icarus, with the reset test
+controller-bench:
+	tclsh scripts/controller_bench.tcl
 
 # pattern through the whole circuit at one corner
 demo: cosim layout
@@ -68,7 +73,15 @@ test-xschem:
 test-caps:
 	tclsh tests/layout_caps.tcl
 
-test: cosim layout lint test-judge test-caps layout-caps test-xschem xschem-check
+# the model bench's measurements and the model itself against known answers
+test-model:
+	tclsh tests/model.tcl
+
+# the controller bench's reading of its output, against stand-ins
+test-controller:
+	tclsh tests/controller.tcl
+
+test: cosim layout lint test-judge test-caps test-model test-controller layout-caps test-xschem xschem-check
 	tclsh scripts/signoff_all.tcl $(CONFIGS)
 
 clean:

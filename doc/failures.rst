@@ -152,3 +152,11 @@ Runner-up margin on the extracted core
   11. C3 at 9 units to spend the hot-corner room: 10.1 mV, hot 425 ns and 35.2 uW with two L=2.5,
       10.5 mV, hot 421 ns and 36.8 uW with two L=2.25. The latter is kept and gives 10.5 mV, 423 ns
       and 37.0 uW when drawn.
+
+Model's trip point taken at mid-rail
+  The first parameter deck took V_trip as the winner's fg where F's output crosses vdd/2. F's output
+  only gets there once fb has fallen and C2 has kicked fg down, so at tt it read 0.27 V, V_dif 0.96 V
+  and C_eff 237 fF (``signoff sim signoff/wta8.toml model``). The decision time still agreed, because
+  the product C_eff V_dif is what the ramp measures. V_trip now comes from the harness's trip probe
+  under its slow ramp, as in every whole-circuit deck, and the crossing is the winner's fg reaching
+  it: 0.663 V, C_eff 401 fF and t_inh 14.4 ns at tt.

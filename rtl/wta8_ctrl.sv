@@ -54,7 +54,7 @@ module wta8_ctrl (
   assign result_valid = frame_decided && one_hot(frame_win);
   assign result_index = result_valid ? encode(frame_win) : 3'd0;
   assign none         = !frame_decided;
-  assign multi        = !one_hot(frame_win) && (frame_win != '0);
+  assign multi        = frame_decided && !one_hot(frame_win) && (frame_win != '0);
 
   function automatic logic one_hot(input logic [7:0] bits);
     logic [7:0] lower;
