@@ -11,7 +11,7 @@ CORNER  ?= tt
 SCHEMATICS := wta8_mirror wta8_steer wta8_qfg wta8_trip wta8_nand wta8_buffer wta8_strobe
 
 .PHONY: all cosim layout layout-caps layout-png lint demo test test-judge test-caps test-xschem test-model test-controller \
-	xschem-check sim crossings controller-bench clean
+	test-flow xschem-check sim crossings controller-bench flow clean
 
 all: cosim
 
@@ -41,6 +41,10 @@ lint:
 # the controller around the core's model in Icarus, with the reset test
 controller-bench:
 	tclsh scripts/controller_bench.tcl
+
+# the controller through the stock OpenROAD flow, timed at slow and fast; outputs in build/flow
+flow:
+	tclsh scripts/flow.tcl
 
 # pattern through the whole circuit at one corner
 demo: cosim layout
@@ -81,7 +85,11 @@ test-model:
 test-controller:
 	tclsh tests/controller.tcl
 
-test: cosim layout lint test-judge test-caps test-model test-controller layout-caps test-xschem xschem-check
+# the flow's report readers against stand-in reports
+test-flow:
+	tclsh tests/flow.tcl
+
+test: cosim layout lint test-judge test-caps test-model test-controller test-flow layout-caps test-xschem xschem-check
 	tclsh scripts/signoff_all.tcl $(CONFIGS)
 
 clean:
