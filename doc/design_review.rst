@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, and a second reading of the plan added the cases
 S1 to S5. The first whole circuit was then run at the corners and at the crossings of the specification's
-ranges (R9 to R12 and R18), and the plan for the drawn core was read again (R13 and R17). Each line gives the failing case, its severity, what the design does about it, and the bench or
+ranges (R9 to R12 and R18), and the plan for the drawn core and the model was read again (R13 to
+R17 and R19). Each line gives the failing case, its severity, what the design does about it, and the bench or
 run that covers it. Benches named here are the decks under ``benches/`` run by ``signoff run
 signoff/wta8.toml``. A case marked open is listed in ``signoff/pending``.
 
@@ -34,7 +35,8 @@ signoff/wta8.toml``. A case marked open is listed in ``signoff/pending``.
        bits, so valid never rises.
      - Blocks function_typical and decision_time
      - decided is the OR of the buffered win bits followed by a delay of a few ns.
-     - rotation with the controller in d_cosim; controller bench (not built yet)
+     - rotation with the controller in d_cosim; ``controller`` bench, which registers win on decided
+       from the model
    * - R4
      - valid loaded at the falling clock edge arrives 500 ns after the window opens, past the 450 ns limit.
      - Blocks decision_time
@@ -55,8 +57,9 @@ signoff/wta8.toml``. A case marked open is listed in ``signoff/pending``.
      - The model's C_eff taken from the hand-written channel misses about 40 fF of extracted wiring and
        the strobe delay, about 12% in all.
      - Costs margin on model_agreement
-     - C_eff, V_dif and t_inh are to come from block benches on the simulated netlist.
-     - model_agreement (not built yet)
+     - C_eff, V_dif, t_rel, t_inh and t_dead come from a parameter deck on the extracted core at each
+       corner (see R15). The model's decision time is within 1.4% of the transistors' at every corner.
+     - model_agreement at tt, slow, fast and hot
    * - R8
      - The benches add up to about 40 CPU-minutes, about 50 minutes of CI if run one after another.
      - Minor
@@ -71,7 +74,7 @@ signoff/wta8.toml``. A case marked open is listed in ``signoff/pending``.
        precharge never clears, and decode from that copy. A bit caught half way gives the right index or
        none, never a mixture.
      - rotation and every whole-circuit deck judge result_valid, result_index, none and multi after each
-       falling edge; a bench with a late decision on the edge is not built yet
+       falling edge; the ``controller`` bench lands decisions 3 and 1 ns before and after the edge
    * - S2
      - decided can trail win by one gate, so the controller may register index and valid before the win
        bits are decoded.
@@ -144,6 +147,31 @@ signoff/wta8.toml``. A case marked open is listed in ``signoff/pending``.
        layout script alike, with ``build = "make layout"``, and LVS still matches. The layout fault
        (channel 5's fb via left out) patches the script alone.
      - faults check of ``signoff/wta8.toml`` (function_typical) and ``signoff/wta8_core.toml`` (lvs)
+   * - R14
+     - Four extra C1 units as the model fault move almost nothing. C_eff = C_fg + C_x (1 + C_fg/C1)
+       hardly depends on C1, and a larger C1 leaves x higher at the crossing, so no row fails.
+     - Blocks the model fault
+     - The model fault gives C3 four units too many in every channel, in the cell and in the layout
+       script alike. C_eff grows by about 80 fF and the decision at hot takes 500.5 ns. model_agreement
+       follows such a slip and is not the catching row.
+     - faults check of ``signoff/wta8.toml`` (``c3_units_extra``, caught by decision_time)
+   * - R15
+     - Only wta8_core is drawn and it is extracted flat, so a leaf-cell bench sees the schematic and its
+       C_eff misses the wiring on x and fg. Parameters taken from the 1 uA decision run would make the
+       agreement circular.
+     - Blocks model_agreement
+     - The parameter deck runs the extracted core with its controller, one channel at 0.5 uA and a
+       second 3% below it, on a 2 us clock. The model is compared on the 1 uA decision case and the
+       pattern's 1.45 uA winner, which no parameter comes from.
+     - model_agreement at tt, slow, fast and hot; ``tests/model.tcl`` for the measurements
+   * - R16
+     - The decision copy in wta8_ctrl was cleared only by a rising edge of pre. A reset that arrives
+       with pre already high gives no such edge, so valid stayed unknown through reset and the first
+       window (valid X at 5 ns in the reset test on the old controller).
+     - Blocks controller_bench
+     - rst_n clears the decision copy as well. The reset test asserts rst_n with a falling edge after
+       time zero and again in mid-window, and fails on any unknown output.
+     - controller_bench
    * - R17
      - A schematic target of 420 ns at hot left no room for the wiring of the drawn core, about 40 fF on x
        and 17 fF on fg, worth about 50 ns.
@@ -160,3 +188,12 @@ signoff/wta8.toml``. A case marked open is listed in ``signoff/pending``.
        L=10 within the power row (36.7 uW at tt). The extracted core shows an 8 ns dead time and
        11.9 mV of margin in the 5% case at tt. Every attempt is recorded in ``doc/failures.rst``.
      - resolution at tt on the extracted core; dead_ns and margin_mv in every whole-circuit deck
+   * - R19
+     - A template's summing line adds its capacitance to the input. A channel that steps from zero to
+       1 uA at the falling clock edge must slew its line to V_GS within the precharge, and with 0.3 pF
+       more on every input it lost to a steady 0.95 uA at every corner.
+     - Costs resolution in the application, no row states it
+     - The datasheet gives the input timing and the largest added capacitance at which such a step still
+       wins, with its decision time, at tt, slow and hot. A standing bias on each input is left for
+       later work.
+     - ``make datasheet-sweeps`` (outside CI), recorded in the datasheet

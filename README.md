@@ -269,7 +269,108 @@ high after rst_n is released until the first rising edge.
 | result_index[2:0], result_valid, none, multi | output | decoded from the raw win bits and decided registered at the falling clk edge, held for a cycle |
 
 Registering the raw bits on both edges means a win bit that arrives as a register samples can only give
-the right index or none, never a mixture of two indices.
+the right index or none, never a mixture of two indices. rst_n clears the decision copy as well as
+pre's rising edge, because a reset at power-up can find pre already high and give it no edge. multi is
+raised only in a frame that decided, so none and multi are never high together.
+
+The `controller` bench (`benches/controller/wta8_ctrl_tb.sv`, run by `scripts/controller_bench.tcl`)
+runs the controller around the model in Icarus and checks itself. pre reaches the model 0.5 ns late, as
+it reaches the core through two kit inverters. Each failing check prints its case, and the bench prints
+controller.failures.
+
+| case | expected |
+|---|---|
+| reset_power_on | rst_n falls 5 ns after time zero with clk low: no output unknown from then on, pre high, valid low, none high |
+| reset_first_window, reset_second_window | an all-zero window after the release gives none, the next window its winner |
+| reset_mid_window, reset_before_decision | reset after and before the decision, released with clk high and low: the reset state at once, pre high until the next rising edge, the next window right |
+| winner_0 to winner_7 | each channel at 1 uA against 0.8 uA on the others: index and valid in the window, result_index, result_valid after the falling edge |
+| tie_two, tie_within_dead_time, tie_all | two equal channels, two within t_dead, all eight: valid with an index among the tied or no valid, then result_valid with such an index or multi |
+| all_zero | no valid, none after the falling edge |
+| crossing_-3_ns to crossing_3_ns, decided_-3_ns to decided_3_ns | the crossing or decided lands 3 and 1 ns before and after the falling edge: the right index or none, never multi |
+
+Throughout, pre may fall only at a rising clock edge outside reset, valid must be low in precharge, and
+the frame results may change only at a falling edge or in reset. Any X or Z on an output after the
+reset's falling edge is a failure. On the controller as it was before rst_n cleared the decision copy,
+the reset test reports valid unknown at 5 ns. The bench cannot show a win bit arriving after decided,
+because the model raises every win bit at its crossing, ahead of decided. `tests/controller.tcl` feeds the
+bench's reading of its output with stand-ins, and a missing, garbled, repeated or cut-short summary must
+fail.
+
+## Controller flow
+
+`make flow` (`scripts/flow.tcl`) runs rtl/wta8_ctrl.sv through the stock OpenROAD-flow-scripts on
+sky130_fd_sc_hd with `flow/config.mk` and `flow/constraint.sdc`, and keeps its outputs in build/flow. The
+flow repairs both Liberty corners, ss_n40C_1v60 and ff_n40C_1v95, the views nearest the slow and fast
+corners' supplies (at -40 C the ss view is the slower one and the ff view the faster one). The routed
+block is then timed with each corner's Liberty loaded alone, the extracted SPEF and a 5% derate, and the
+script prints flow.worst_slack_ns over setup, hold, recovery and removal, and flow.violations, the
+detailed router's DRC count plus the antenna checker's.
+
+The constraints follow the core. clk runs at 1 MHz and decided is a clock of its own, placed 4 ns after
+the rising edge of clk, which is the earliest that a decision can come and the worst case for the
+recovery of the clear that pre holds on the decision copy. win is checked against the same decided edge
+that captures it. decided follows the first win bit by 4.02 ns at fast and 5.50 ns at slow
+(`benches/blocks/logic.sp`, schematic), and the constraint allows 3 ns. pre must reach the core within
+3.4 ns of clk, because the core's steering switches follow it by 1.53 ns at slow within the 5 ns that
+the decision-time budget gives. The clear arcs through the decision copy are timed, and nothing is set
+false.
+
+| figure | slow | fast |
+|---|---|---|
+| setup, recovery and max-delay slack (ns) | 0.370 (clk to pre) | 2.100 |
+| hold and removal slack (ns) | 0.361 (win to the decision copy) | 0.109 (win to the decision copy) |
+| win against decided, setup (ns) | 2.07 | 2.74 |
+| clear recovery at the decision copy (ns) | 2.89 | 3.62 |
+
+The block has 118 cells besides fill and taps, in 1565 um2, with no routing DRC or antenna violation
+(figures from `signoff sim signoff/wta8.toml flow`, which runs `scripts/flow.tcl`). The flow's power
+report, with its default switching activity, gives 3.8 uW at slow and 5.7 uW at fast,
+78% of it in the clock tree. The timing assumes that rst_n is released within 200 ns after a falling
+clk edge and that the chip reads index and valid at the falling edge. A second winner's bit that rises
+with decided itself is held out by 0.11 ns at fast. `tests/flow.tcl` checks the report readers against
+stand-in reports of known answer.
+
+## Model
+
+`rtl/wta8_model.sv` is a timed real-number model of wta8_core with the core's ports, the input currents
+as reals. When pre falls, channel k crosses its trip point at t_k = t_rel + C_eff V_dif / I_k. The first
+crossing raises its win bit and decided follows t_inh later. A channel that crosses within t_dead of the
+first wins too, and nothing wins once pre is high again.
+
+The `model` bench (`scripts/model_bench.tcl`) takes the parameters at each corner from a deck on the
+extracted core with its controller, the trip probe and the kit inverters that carry pre
+(`benches/model/params.sp`). Channel 0 carries 0.5 uA and channel 5 3% less, on a 2 us clock so that
+even the hot corner's 800 ns ramp crosses inside the window. Neither compared case is used for a
+parameter.
+
+| parameter | measured as |
+|---|---|
+| t_rel | clock edge to steer_b rising, the release of the steering switches |
+| V_trip | the trip probe's level, as in every whole-circuit deck |
+| V_dif | the start of the ramp less V_trip, the start taken on the line through fg 20 and 100 ns after release |
+| C_eff | 0.5 uA times the time from release to the fg crossing, over V_dif |
+| t_inh | the fg crossing to decided |
+| t_dead | the fg crossing to steer_b falling |
+
+The bench then runs the model and the controller in Icarus on the decision case (1.00 against 0.80 uA)
+and on the pattern, runs the same two cases on the extracted core in its own deck
+(`benches/model/transistors.sp`), and prints model.error_pct for the decision case. From the model
+bench at each corner (model figures from the model, transistor figures from the extracted core):
+
+| corner | C_eff (fF) | V_dif (V) | V_trip (V) | t_rel (ns) | t_inh (ns) | t_dead (ns) | decision, model (ns) | decision, transistors (ns) | error (%) | pattern, model (ns) | pattern, transistors (ns) | error (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 401.4 | 0.559 | 0.663 | 4.74 | 14.35 | 5.48 | 243.3 | 243.9 | 0.24 | 173.7 | 173.8 | 0.07 |
+| slow | 453.8 | 0.729 | 0.689 | 6.70 | 21.81 | 9.25 | 359.5 | 358.9 | 0.19 | 256.8 | 255.3 | 0.61 |
+| fast | 361.9 | 0.396 | 0.632 | 3.91 | 11.24 | 3.57 | 158.6 | 159.0 | 0.22 | 114.1 | 114.2 | 0.07 |
+| hot | 475.2 | 0.842 | 0.578 | 4.87 | 13.10 | 2.31 | 418.2 | 412.5 | 1.37 | 294.0 | 289.0 | 1.73 |
+
+The model is 1.4% slow at hot, where the 0.5 uA ramp takes 800 ns. t_dead at 0.5 uA is shorter than
+the dead time that the whole-circuit decks print at 1 uA, because on a slow ramp F's output reaches the
+first chain stage's level (about 0.6 V) before fg reaches the probe's trip point, taken at vdd/2.
+`tests/model.tcl` checks the figure reading, the parameter arithmetic, the parameter deck's
+measurements on stand-in waveforms of known answer (and one with twice the slope), and the model in
+Icarus against 5 ns + 400 fF x 0.5 V / 1 uA + 10 ns, with C_eff doubled, with no crossing in the window
+and with a parameter missing.
 
 ## Running it
 
