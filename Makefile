@@ -11,7 +11,7 @@ CORNER  ?= tt
 SCHEMATICS := wta8_mirror wta8_steer wta8_qfg wta8_trip wta8_nand wta8_buffer wta8_strobe
 
 .PHONY: all cosim layout layout-caps layout-png lint demo test test-judge test-caps test-xschem test-model test-controller \
-	test-flow xschem-check sim crossings controller-bench flow clean
+	test-flow test-noise test-datasheet xschem-check sim crossings controller-bench flow datasheet-sweeps datasheet clean
 
 all: cosim
 
@@ -58,8 +58,17 @@ sim: cosim layout
 CROSSINGS := ss_lowcap,ff_cold,ff_hot_low_supply,sf_cold,sf_hot,fs_cold,fs_hot,tt_vpre_low,tt_vpre_high
 crossings: cosim layout
 	mkdir -p $(BUILD)
-	signoff sim benches/crossings.toml mirror qfg logic pattern resolution decision --corner $(CROSSINGS) \
-		-j 4 --out $(BUILD)/signoff/crossings 2>&1 | tee $(BUILD)/crossings.log
+	bash -o pipefail -c 'signoff sim benches/crossings.toml mirror qfg logic pattern resolution decision \
+		--corner $(CROSSINGS) -j 4 --out $(BUILD)/signoff/crossings 2>&1 | tee $(BUILD)/crossings.log'
+
+# the datasheet's sweeps and the model's parameters on the extracted core, outside CI (about 12 minutes
+# on 2 cores); they rewrite the tables in doc/datasheet
+datasheet-sweeps: cosim layout
+	tclsh scripts/datasheet_sweeps.tcl
+
+# the datasheet's plots from those tables, with gnuplot
+datasheet:
+	tclsh scripts/datasheet.tcl
 
 # the window judge against waveforms with known answers
 test-judge:
@@ -89,7 +98,15 @@ test-controller:
 test-flow:
 	tclsh tests/flow.tcl
 
-test: cosim layout lint test-judge test-caps test-model test-controller test-flow layout-caps test-xschem xschem-check
+# the noise estimate against spectra of known answer
+test-noise:
+	tclsh tests/noise.tcl
+
+# the sweeps' collection of figures against stand-in runs
+test-datasheet:
+	tclsh tests/datasheet.tcl
+
+test: cosim layout lint test-judge test-caps test-model test-controller test-flow test-noise test-datasheet layout-caps test-xschem xschem-check
 	tclsh scripts/signoff_all.tcl $(CONFIGS)
 
 clean:

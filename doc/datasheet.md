@@ -1,0 +1,229 @@
+# wta8 datasheet
+
+wta8 is an eight-input current-mode winner-take-all for SKY130 (sky130A). Once per clock cycle it names
+the largest of eight sunk input currents as a one-hot code and, through its controller, as a 3-bit index
+with a valid bit. It separates inputs 5% apart at 1 uA and decides within 450 ns of the clock edge.
+
+Each input is copied by a self-cascode NMOS mirror and discharges a quasi-floating gate (fg) through a
+coupling capacitor, so every channel ramps at a rate set by its own current. The first channel whose fg
+reaches the trip point of its inverter latches through a small capacitor from its own feedback node. A
+global NAND then steers every channel's current to the supply, which freezes the losers above their trip
+point, and lifts every fg by about 90 mV, so a runner-up that was just behind moves away from its trip
+point. The controller precharges the core while the clock is low and registers the win bits on the
+core's own strobe, decided.
+
+Unless a line says otherwise, the figures below come from ngspice on the extracted layout of the core
+(Magic's capacitance extraction), with the controller running in Icarus through ngspice's d_cosim and
+kit inverters carrying pre into the core.
+
+## Ports
+
+The core, wta8_core:
+
+| port | direction | level | notes |
+|---|---|---|---|
+| iin0 to iin7 | input | 0 to 2 uA, sunk | pin below 0.93 V at 2 uA |
+| pre | input | logic | high: precharge, every current steered to vdd |
+| win0 to win7 | output | logic | one-hot, held until the next precharge |
+| decided | output | logic | rises about 4 ns after the first win bit |
+| vpre | input | 1.0 to 1.4 V | precharge level of fg, through its source impedance |
+| vdd, vss | supply | 1.62 to 1.98 V | core supply |
+
+The controller, wta8_ctrl (sky130_fd_sc_hd):
+
+| port | direction | meaning |
+|---|---|---|
+| clk | input | frame clock, 1 MHz nominal, 50% duty; the rising edge opens the window |
+| rst_n | input | asynchronous reset, low active; pre stays high until the first rising edge after release |
+| decided, win[7:0] | input | from the core |
+| pre | output | to the core through an inv_1 and an inv_4 |
+| index[2:0], valid | output | the winner, registered on decided, cleared by precharge |
+| result_index[2:0], result_valid | output | the frame's winner, registered at the falling edge and held for a cycle |
+| none, multi | output | the frame had no decision, or more than one winner |
+
+## Operating range
+
+| quantity | range |
+|---|---|
+| supply | 1.62 to 1.98 V |
+| temperature | -40 to 125 C |
+| vpre | 1.0 to 1.4 V, through 1 kohm in every bench |
+| input current | 0 to 2 uA per channel, from sources of finite output impedance (100 Mohm with 100 fF in every bench) |
+| clock | 1 MHz; 2 MHz is met at tt as a stretch row |
+
+Inputs must change at the falling clock edge and then hold until valid. Each input's line must settle
+within the 500 ns of precharge (see Input timing).
+
+## Results
+
+Every row of the specification at every corner it names. The corners are tt (1.8 V, 27 C, vpre 1.2 V),
+slow (ss, 1.62 V, -40 C, res and cap high, vpre 1.4 V), fast (ff, 1.98 V, 125 C, res and cap low,
+vpre 1.0 V) and hot (ff, 1.62 V, 125 C, res and cap high, vpre 1.4 V). The run is
+`signoff run signoff/wta8.toml`, which CI makes on every landing. Mismatch rows use 16 fixed seeds at
+each of their corners.
+
+| row | limit | tt | slow | fast | hot | source |
+|---|---|---|---|---|---|---|
+| pattern, channel 5 the only winner (errors) | 0 | 0 | 0 | 0 | 0 | extracted |
+| function_typical, every channel wins in turn (errors) | 0 | 0 | | | | extracted |
+| resolution, 1.00 against 0.95 uA (errors) | 0 | 0 | | | | extracted |
+| resolution_mismatch, 1.00 against 0.92 uA (errors) | 0 | 0 | 0 | 0 | 0 | extracted, with the kit's mismatch |
+| decision_time, top input 1 uA (ns) | 450 | 245 | 360 | 160 | 413.5 | extracted |
+| hot_leakage, all inputs zero for 1 us (trips) | 0 | | | 0 | | extracted |
+| power, 1 MHz, inputs 0.9 to 1.1 uA (uW) | 40 | 36.7 | | | | extracted |
+| model_agreement, decision time (%) | 10 | 0.24 | 0.19 | 0.22 | 1.37 | model against extracted |
+| controller_bench (failures) | 0 | 0 | | | | Icarus, controller and model |
+| controller_slack, slow and fast Liberty, 5% derate (ns) | 0 min | 0.109 | | | | routed controller, OpenSTA |
+| controller_routed, routing DRC and antenna (violations) | 0 | 0 | | | | routed controller |
+| resolution_3pct, stretch, 1.00 against 0.97 uA (errors) | 0 | 1 | | | | extracted, with the kit's mismatch |
+| clock_2mhz, stretch, the pattern at 2 MHz (errors) | 0 | 0 | | | | extracted |
+
+The 3% stretch row gates nothing. One of its 16 seeds ends a window with two winners, and it stays in as
+a listed miss.
+
+The drawn core measures 568.3 x 147.2 um (0.084 mm2), with eight identical channels in one orientation
+and one 3 x 3 um MIM unit for every capacitor.
+
+![drawn core](wta8_core.png)
+
+## Decision time
+
+The time from the clock edge to valid follows the ramp, t = t_rel + C_eff V_dif / I + t_inh, where I is
+the top input. The points below are the extracted core and the lines are the model with its parameters
+from the same corner. The sweep uses a 2 us clock so that the 0.5 uA points decide inside the window.
+With a 1 MHz clock the window closes 500 ns after the edge. By the model, the top input must then be at
+least 0.47 uA at tt, 0.70 uA at slow, 0.30 uA at fast and 0.83 uA at hot for a decision inside it.
+
+![decision time against the top input](datasheet/decision_time.png)
+
+Made by `make datasheet` from `doc/datasheet/decision_time.csv` (extracted core, `make datasheet-sweeps`)
+and `doc/datasheet/model.csv` (the model bench at each corner).
+
+| top input (uA) | tt | slow | fast | hot |
+|---|---|---|---|---|
+| 0.5 | 470.5 (467.5) | 693.5 (690.6) | 305 (302.1) | 821.5 (818.4) |
+| 0.7 | 341.5 (339.4) | 502.5 (501.4) | 222 (220.1) | 586.5 (589.7) |
+| 1.0 | 245 (243.3) | 360 (359.5) | 160 (158.6) | 414 (418.2) |
+| 1.4 | 181 (179.2) | 265 (265.0) | 119 (117.6) | 300.5 (303.8) |
+| 2.0 | 133 (131.2) | 194 (194.0) | 88.5 (86.9) | 216.5 (218.1) |
+
+Decision time in ns, extracted core on a 0.5 ns grid, with the model's figure in parentheses. The
+runner-up carries 0.8 of the top input and every point has a single, correct winner.
+
+## Resolution
+
+The runner-up's margin is the lowest level of its fg above the trip point during the window. It grows by
+about 5.7 mV for every percent of separation at tt. Below about 3% the runner-up crosses V_trip before
+steering starts, and the lift step alone carries it back before its own inverter regenerates, which is
+why the 2% point still has no error.
+
+![runner-up margin against separation](datasheet/margin_separation.png)
+
+| runner-up below the top (%) | 2 | 3 | 4 | 5 | 6 | 8 | 10 |
+|---|---|---|---|---|---|---|---|
+| runner-up margin (mV) | -4.7 | 0.8 | 6.4 | 12.0 | 17.7 | 29.1 | 40.7 |
+| errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+
+At tt with the top input at 1.00 uA (extracted core, `make datasheet-sweeps`). The dead time is 7 ns and
+the decision 245 ns at every point. Mismatch is not included here, so these margins are what is left for
+it. The resolution_mismatch row holds 8% over 16 seeds at every corner, and the 3% stretch row misses in
+one seed of 16.
+
+## Power
+
+The core supply carries the eight mirrored currents, the trip inverters' pull-ups until they trip, and
+the switching of the logic and of the winner's capacitors. The input current itself is excluded.
+
+![core power against clock](datasheet/power_clock.png)
+
+| clock (MHz) | 0.5 | 1 | 2 |
+|---|---|---|---|
+| core power (uW) | 33.2 | 36.7 | 43.7 |
+
+At tt and 1.8 V with eight inputs from 0.90 to 1.10 uA (extracted core, `make datasheet-sweeps`). The
+limit of 40 uW applies at 1 MHz. At 2 MHz the pattern is still decided correctly (the clock_2mhz stretch
+row) but the core draws 43.7 uW.
+
+## Input timing
+
+A template's summing line adds its capacitance to the input, and the mirror's diode must charge it
+whenever the input changes. Inputs change at the falling clock edge, so the line has the 500 ns of
+precharge to settle. A channel that steps up from zero must first slew its line from cut-off to V_GS at
+1 uA, about 0.6 V, which takes C x 0.6 V / 1 uA, and only then settles. The table gives the largest
+capacitance added to every input, beside the benches' 100 fF, at which a channel stepping from zero to
+1 uA at the falling edge still beats a steady 0.95 uA.
+
+| corner | largest added capacitance | step's decision time | steady input's decision time | first loss |
+|---|---|---|---|---|
+| tt | 75 fF | 251.5 ns | 244.5 ns | 100 fF |
+| slow | 125 fF | 370 ns | 359.5 ns | 150 fF |
+| hot | 100 fF | 427.5 ns | 413 ns | 125 fF |
+
+The steady input's decision time is that of a steady 1 uA against 0.95 uA with the same capacitance
+added. At the first loss the two channels end the window together and no valid comes, and beyond it the
+steady 0.95 uA channel wins. With nothing added, the step decides 2 ns later than a steady input at tt
+and 3.5 ns later at hot.
+
+These come from `make datasheet-sweeps` (`benches/datasheet/input_settle.sp`, extracted core, 25 fF
+steps near the limit). Where the application cannot keep its lines this light, a standing bias on each
+input, or an input held near V_GS during precharge, keeps the line from starting at cut-off.
+
+## Noise
+
+ngspice has no periodic noise analysis, so the noise at the decision is an estimate from .noise. The
+mirror's output current noise is taken from a .noise run of the mirror cell at 1 uA (schematic) and
+integrated over the ramp, its white part as S T / 2 and its flicker part through the integrate-and-dump
+window. The fg reset leaves kT/C on the whole fg capacitance. Each is turned into a crossing-time sigma
+at 1 uA, as a share of the ramp.
+
+| figure | tt | hot |
+|---|---|---|
+| ramp at 1 uA, clock edge to the fg crossing (extracted) | 227 ns | 393.5 ns |
+| mirror output noise at 1 kHz and 1 MHz | 1.64 and 0.61 pA/rtHz | 1.50 and 0.65 pA/rtHz |
+| flicker corner | 8.9 kHz | 5.6 kHz |
+| white charge over the ramp, and its crossing-time sigma | 0.197 fC, 0.087% | 0.285 fC, 0.072% |
+| flicker charge above 1 kHz, and its crossing-time sigma | 0.041 fC, 0.018% | 0.060 fC, 0.015% |
+| fg capacitance (MIM and extracted) | 1.93 pF | 2.25 pF |
+| fg reset kT/C, and its crossing-time sigma | 46.3 uV, 0.009% | 49.4 uV, 0.006% |
+| one channel, root sum of squares | 0.089% | 0.074% |
+| between two channels | 0.126% | 0.105% |
+
+The mirror is held at the winner's iout level at its crossing (0.957 V at tt, 0.607 V at hot). These
+come from `make datasheet-sweeps` (`benches/datasheet/mirror_noise.sp` and
+`scripts/noise_estimate.tcl`). They leave out flicker noise below 1 kHz, which moves a channel's current as a slow drift, much as
+mismatch does, and the x reset's kT/C. Beside them, the separation to resolve is 5% and the design budget for mismatch between two
+channels is 1.6% (mirror 0.85% a side, V_trip 1.7 mV, MIM under 0.1%).
+
+The noise between two channels is about forty times below the 5% separation and more than ten times
+below the mismatch budget, so mismatch sets the resolution.
+
+## Model
+
+`rtl/wta8_model.sv` is the timed real-number model. Its parameters come from a deck on the extracted core
+at each corner, with one channel at 0.5 uA and another 3% below it, and it is compared on the 1 uA
+decision case, which no parameter comes from.
+
+| corner | C_eff (fF) | V_dif (V) | V_trip (V) | t_rel (ns) | t_inh (ns) | t_dead (ns) | model (ns) | extracted (ns) | error (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 401.4 | 0.559 | 0.663 | 4.74 | 14.35 | 5.48 | 243.3 | 243.9 | 0.24 |
+| slow | 453.8 | 0.729 | 0.689 | 6.70 | 21.81 | 9.25 | 359.5 | 358.9 | 0.19 |
+| fast | 361.9 | 0.396 | 0.632 | 3.91 | 11.24 | 3.57 | 158.6 | 159.0 | 0.22 |
+| hot | 475.2 | 0.842 | 0.578 | 4.87 | 13.10 | 2.31 | 418.2 | 412.5 | 1.37 |
+
+From the model bench (`scripts/model_bench.tcl`, run by `signoff run` at each corner and collected
+into `doc/datasheet/model.csv` by `make datasheet-sweeps`). The decision times are from the clock edge
+to valid at 1 uA against 0.8 uA, on a 1 MHz clock.
+
+## Stability and start-up
+
+The core has no feedback amplifier and no self-biased block, so it has no stability or start-up row. The
+only feedback is the latch through C2, which is meant to run away. The trip inverter's pull-up is a long
+pfet with its gate on a rail, so it needs no bias branch, and every current in a channel is its own
+input's.
+
+## Controller
+
+The controller routes with no violation and no negative slack at the slow and fast corners with a 5%
+derate. Its worst slack is 0.109 ns, a hold check from win to the decision copy at the fast corner. It
+has 118 cells besides fill and taps, in 1565 um2. The flow's power report, with its default switching
+activity, gives 3.8 uW at slow and 5.7 uW at fast, on the logic supply.
