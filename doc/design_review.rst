@@ -194,6 +194,6 @@ signoff/wta8.toml``. A case marked open is listed in ``signoff/pending``.
        more on every input it lost to a steady 0.95 uA at every corner.
      - Costs resolution in the application, no row states it
      - The datasheet gives the input timing and the largest added capacitance at which such a step still
-       wins, with its decision time, at tt, slow and hot. A standing bias on each input is left for
-       later work.
+       wins, with its decision time: 75 fF at tt, 125 fF at slow and 100 fF at hot on the extracted
+       core, beside the benches' 100 fF. A standing bias on each input is left for later work.
      - ``make datasheet-sweeps`` (outside CI), recorded in the datasheet

@@ -26,7 +26,7 @@ behind moves away from its trip point instead of latching late.
 Every deck of signoff/wta8.toml simulates the extracted core (Magic's capacitance extraction of
 layout/wta8_core.tcl), with the benches' V_trip probe (the drawn trip cell) and the kit inverters that
 drive pre extracted as well. Every figure below comes from one run, `signoff run signoff/wta8.toml`, which
-ended SIGNOFF OPEN with every built row met. The corners are tt (1.8 V, 27 C, vpre 1.2 V), slow (ss,
+ended SIGNOFF PASS. The corners are tt (1.8 V, 27 C, vpre 1.2 V), slow (ss,
 1.62 V, -40 C, res and cap high, vpre 1.4 V), fast (ff, 1.98 V, 125 C, res and cap low, vpre 1.0 V) and
 hot (ff, 1.62 V, 125 C, res and cap high, vpre 1.4 V). Mismatch rows run 16 fixed seeds at each of their
 corners.
@@ -40,7 +40,10 @@ corners.
 | decision_time (ns) | 450 | 245 | 360 | 160 | 413.5 | met, extracted |
 | hot_leakage (trips) | 0 | | | 0 | | met, extracted |
 | power (uW) | 40 | 36.7 | | | | met, extracted |
-| model_agreement, controller_bench, controller_slack, controller_routed | | | | | | not built, listed in signoff/pending |
+| model_agreement (%) | 10 | 0.24 | 0.19 | 0.22 | 1.37 | met, model against extracted |
+| controller_bench (failures) | 0 | 0 | | | | met, Icarus |
+| controller_slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.109 | | | | met, routed controller |
+| controller_routed, routing DRC and antenna (violations) | 0 | 0 | | | | met, routed controller |
 | resolution_3pct, stretch (errors, 16 seeds) | 0 | 1 | | | | missed in one seed, extracted |
 | clock_2mhz, stretch (errors) | 0 | 0 | | | | met, extracted |
 
@@ -91,7 +94,9 @@ between 0.9 and 1.1 uA. The runner-up then crosses V_trip just before steering s
 carries it back up before its own inverter has regenerated, which out_margin_mv shows.
 
 The crossings of the specification's ranges beyond these corners are in
-[doc/crossings.rst](doc/crossings.rst).
+[doc/crossings.rst](doc/crossings.rst). The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the
+ports, the operating range, every row, the sweeps of decision time, margin and power, the input timing
+and the noise estimate.
 
 ## Blocks
 
@@ -107,6 +112,7 @@ The crossings of the specification's ranges beyond these corners are in
 | wta8_channel | cells/wta8_channel.spice | mirror, steering, QFG cell and buffer of one channel |
 | wta8_core | cells/wta8_core.spice | eight channels, the NAND and the strobe; drawn by layout/wta8_core.tcl |
 | wta8_ctrl | rtl/wta8_ctrl.sv | controller, synthesisable SystemVerilog |
+| wta8_model | rtl/wta8_model.sv | timed real-number model of wta8_core, for the controller bench and the model agreement |
 
 Block figures come from the block decks under `benches/blocks/`, which simulate the schematic leaf cells, run one corner at a time with
 `make sim BENCH=qfg CORNER=tt` (no row reads them, so `signoff run` leaves them out). At tt the QFG cell
@@ -375,29 +381,49 @@ and with a parameter missing.
 ## Running it
 
 ```
-make demo           # the pattern through the whole circuit at tt: winner, index and decision time
-make layout         # the drawn core and trip cell, build/layout/*.gds
-make layout-caps    # each channel's extracted capacitance on fg and x, and its spread
-make test           # the tests below, then signoff run, whole, on each configuration in signoff/
-make xschem-check   # the drawn schematics against the SPICE cells
-make crossings      # block benches and whole-circuit decks at the crossings, outside CI
+make demo              # the pattern through the whole circuit at tt: winner, index and decision time
+make layout            # the drawn core and trip cell, build/layout/*.gds
+make layout-caps       # each channel's extracted capacitance on fg and x, and its spread
+make controller-bench  # the controller around the model in Icarus, with the reset test
+make flow              # the controller through OpenROAD, timed at slow and fast
+make test              # the tests below, then signoff run, whole, on each configuration in signoff/
+make xschem-check      # the drawn schematics against the SPICE cells
+make crossings         # block benches and whole-circuit decks at the crossings, outside CI
+make datasheet-sweeps  # the datasheet's sweeps on the extracted core, outside CI, into doc/datasheet/*.csv
+make datasheet         # the datasheet's plots from those tables, with gnuplot
 ```
 
 `make sim BENCH=rotation CORNER=slow` runs one deck at one corner while working. `make test` first runs
-`tests/judge.tcl`, which feeds the window judge of the decks (`benches/common/judge.ctl`) with waveform
-stand-ins of known answer, then the tests of the capacitance report and of the schematic check, and
-prints each channel's extracted capacitance. The tests need the project's sign-off command `signoff`,
-which supplies the kit's models, corners and mismatch seeds to the decks and extracts the drawn cells.
-Only SIGNOFF PASS, its last line, is signed off. While rows stand in `signoff/pending` the run ends
-SIGNOFF OPEN. `make test` also needs ngspice 45 with its Icarus co-simulation library, Icarus Verilog,
-Verilator for the lint, Magic, KLayout and netgen for the layout, xschem for the schematic check, and
-sky130A under PDK_ROOT. The controller runs inside the decks through ngspice's d_cosim, compiled by
-`make`.
+the tests of the project's own measurements against inputs of known answer: `tests/judge.tcl` feeds the
+window judge of the decks (`benches/common/judge.ctl`) with waveform stand-ins, `tests/model.tcl` the
+model bench, `tests/controller.tcl` the controller bench's reading, `tests/flow.tcl` the flow's report
+readers, `tests/noise.tcl` the noise estimate and `tests/datasheet.tcl` the sweeps' collection, and then
+come the tests of the capacitance report and of the schematic check. It prints each channel's extracted
+capacitance. The tests need the project's sign-off command `signoff`, which supplies the kit's models,
+corners and mismatch seeds to the decks and extracts the drawn cells. Only SIGNOFF PASS, its last line,
+is signed off. While a row of the specification stands in `signoff/pending` the run ends SIGNOFF OPEN.
+`make test` also needs ngspice 45 with its Icarus co-simulation library, Icarus Verilog, Verilator for the
+lint, Magic, KLayout and netgen for the layout, xschem for the schematic check, OpenROAD, Yosys and
+OpenROAD-flow-scripts under FLOW_HOME for the flow, and sky130A under PDK_ROOT. The controller runs inside
+the decks through ngspice's d_cosim, compiled by `make`. `make datasheet` also needs gnuplot, which CI
+does not use.
 
-Two planted faults run in `signoff run`, each a patch applied to a copy with `make layout` after it.
-`tests/faults/swapped_steering.patch` exchanges channel 3's steering gates in the schematic and the
-layout alike, so LVS still matches and function_typical must fail on the extracted core.
-`tests/faults/fb_via_missing.patch` leaves channel 5's fb via out of the layout alone, and LVS must
-fail.
+Four planted faults run in `signoff run`, each a patch applied to a copy.
 
-A whole `.ci/run` on a clean clone took 6 minutes 23 seconds on 8 cores (`make test` 383 s, of which the spec rows of signoff/wta8.toml took 273 s and its fault 62 s).
+| patch | slip | caught by |
+|---|---|---|
+| `tests/faults/swapped_steering.patch` | channel 3's steering gates exchanged in the schematic and the layout alike, with `make layout` | function_typical on the extracted core (LVS still matches) |
+| `tests/faults/c3_units_extra.patch` | C3 with four units too many in every channel, in the cell and the layout script alike, with `make layout` | decision_time at hot (500.5 ns) |
+| `tests/faults/multi_from_decided.patch` | multi decoded from the decision copy, which precharge clears, instead of the frame copy | controller_bench (the tie cases) |
+| `tests/faults/fb_via_missing.patch` | channel 5's fb via left out of the layout alone, with `make layout` | LVS of `signoff/wta8_core.toml` |
+
+The C3 fault moves C_eff, so the model's figures follow it, and model_agreement is not its catching
+row.
+
+## Open items
+
+`signoff/pending` lists what is still unmet. Only the 3% stretch row stands there: at tt one of its 16
+seeds ends a window with two winners on the extracted core, and the lowest runner-up margin over the
+seeds is 6.0 mV. A stretch row gates nothing, and the case stays in as a listed miss.
+
+CI_TIME
