@@ -46,6 +46,16 @@ proc write {path text} {
     close $handle
 }
 
+# two columns of a table as a gnuplot data file
+proc series {name x y file} {
+    global work
+    set points {}
+    foreach row [table $name] {
+        append points "[dict get $row $x] [dict get $row $y]\n"
+    }
+    write [file join $work $file] $points
+}
+
 proc plot {name script} {
     global work data
     set path [file join $work $name.gp]
@@ -97,11 +107,7 @@ plot [join $plots {, }], 450 with lines dt 2 lc rgb 'black' title 'limit at 1 uA
 "
 
 # Runner-up margin against separation, tt
-set points {}
-foreach row [table margin_separation] {
-    append points "[dict get $row separation_pct] [dict get $row margin_mv]\n"
-}
-write [file join $work margin.dat] $points
+series margin_separation separation_pct margin_mv margin.dat
 plot margin_separation "set title 'Runner-up margin above V_{trip}, top input 1.00 uA, tt (extracted core)'
 set xlabel 'runner-up below the top input (%)'
 set ylabel 'runner-up margin (mV)'
@@ -111,11 +117,7 @@ plot '[file join $work margin.dat]' with linespoints pt 7 lc rgb '#1f77b4' title
 "
 
 # Power against clock, tt
-set points {}
-foreach row [table power_clock] {
-    append points "[dict get $row clock_mhz] [dict get $row core_uw]\n"
-}
-write [file join $work power.dat] $points
+series power_clock clock_mhz core_uw power.dat
 plot power_clock "set title 'Core supply power, eight inputs 0.90 to 1.10 uA, tt, 1.8 V (extracted core)'
 set xlabel 'clock (MHz)'
 set ylabel 'core power (uW)'

@@ -6,19 +6,7 @@ set cases [file join $root tests cases datasheet]
 # a failure raises an error here instead of ending the sweep
 proc fail {message} { error $message }
 
-set passed 0
-set failed 0
-proc check {name ok {detail ""}} {
-    global passed failed
-    if {$ok} {
-        puts "ok   $name"
-        incr passed
-    } else {
-        puts "FAIL $name $detail"
-        incr failed
-    }
-}
-proc fails {script} { expr {[catch {uplevel 1 $script}] == 1} }
+source [file join $root tests check.tcl]
 
 # runs matched to points by the figure they print
 set folder [file join $cases settle]

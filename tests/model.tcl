@@ -7,20 +7,8 @@ set work [file join $root build model_tests]
 file delete -force $work
 file mkdir $work
 
-set passed 0
-set failed 0
-proc check {name ok {detail ""}} {
-    global passed failed
-    if {$ok} {
-        puts "ok   $name"
-        incr passed
-    } else {
-        puts "FAIL $name $detail"
-        incr failed
-    }
-}
+source [file join $root tests check.tcl]
 proc near {value want tolerance} { expr {abs($value - $want) <= $tolerance} }
-proc fails {script} { expr {[catch {uplevel 1 $script}] == 1} }
 
 # figure reading
 set text "t_clk = 1e-6\nrelease_ns = 5.0\ncross_ns = 605.25\n"
