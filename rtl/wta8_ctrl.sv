@@ -32,7 +32,8 @@ module wta8_ctrl (
 
   // Decision
   // rst_n clears the copy too, because a reset at power-up can hold pre high from the start and never give
-  // it a rising edge.
+  // it a rising edge. Yosys's slang frontend rejects two asynchronous clears on one register, so the flow
+  // reads this file with read_verilog, which merges them into one reset pin.
   always_ff @(posedge decided or posedge pre or negedge rst_n)
     if (!rst_n)   won <= '0;
     else if (pre) won <= '0;

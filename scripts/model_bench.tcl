@@ -22,6 +22,7 @@ proc simulate {name} {
     puts $handle [lindex $lines 0]
     puts $handle ".include $::env(SIGNOFF_HEADER)"
     puts $handle ".include $::env(SIGNOFF_NETLIST)"
+    # the [spice] options of signoff/wta8.toml, which the header does not carry
     puts $handle ".option method=gear reltol=1e-4"
     puts -nonewline $handle [join [lrange $lines 1 end] \n]
     close $handle

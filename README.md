@@ -426,4 +426,5 @@ row.
 seeds ends a window with two winners on the extracted core, and the lowest runner-up margin over the
 seeds is 6.0 mV. A stretch row gates nothing, and the case stays in as a listed miss.
 
-CI_TIME
+A whole `.ci/run` on a clean clone took 6 minutes 1 second on 8 cores (`make test` 361 s, of which the
+spec rows of signoff/wta8.toml took 270 s and its three faults 53 s).

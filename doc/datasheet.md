@@ -73,7 +73,7 @@ each of their corners.
 | power, 1 MHz, inputs 0.9 to 1.1 uA (uW) | 40 | 36.7 | | | | extracted |
 | model_agreement, decision time (%) | 10 | 0.24 | 0.19 | 0.22 | 1.37 | model against extracted |
 | controller_bench (failures) | 0 | 0 | | | | Icarus, controller and model |
-| controller_slack, slow and fast Liberty, 5% derate (ns) | 0 min | 0.109 | | | | routed controller, OpenSTA |
+| controller_slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.109 | | | | routed controller, OpenSTA |
 | controller_routed, routing DRC and antenna (violations) | 0 | 0 | | | | routed controller |
 | resolution_3pct, stretch, 1.00 against 0.97 uA (errors) | 0 | 1 | | | | extracted, with the kit's mismatch |
 | clock_2mhz, stretch, the pattern at 2 MHz (errors) | 0 | 0 | | | | extracted |
