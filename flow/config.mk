@@ -17,12 +17,15 @@ export SLOW_LIB_FILES = $(WTA8_LIBS)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(WTA8_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Floorplan
+# 118 cells of about 1565 um2 fill about 43% of the 60 um core, which leaves the router room on a block
+# this small, and the 5 um margin round the core holds the pins.
 export DIE_AREA = 0 0 70 70
 export CORE_AREA = 5 5 65 65
 export PLACE_DENSITY = 0.55
 
 # Timing repair
 # The stock repair after the tree uses constraints read before it, so we skip it and repair in the hook instead.
+# The routed hold slack at fast lands within a few ps of the repaired estimate, so 0.1 ns keeps it positive.
 export HOLD_SLACK_MARGIN = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(WTA8_ROOT)/flow/post_cts.tcl

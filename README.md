@@ -422,9 +422,10 @@ row.
 
 ## Open items
 
-`signoff/pending` lists what is still unmet. Only the 3% stretch row stands there: at tt one of its 16
-seeds ends a window with two winners on the extracted core, and the lowest runner-up margin over the
-seeds is 6.0 mV. A stretch row gates nothing, and the case stays in as a listed miss.
+`signoff/pending` lists what is still unmet. Only the 3% stretch row stands there, with 1 error at tt:
+in seed 1 of its 16 the runner-up latches as well (its fg ends 388 mV below V_trip) on the extracted
+core. The other 15 seeds give no error, with runner-up margins from -9.0 to 6.0 mV, so the lift step
+rescues several of them. A stretch row gates nothing, and the case stays in as a listed miss.
 
 A whole `.ci/run` on a clean clone took 6 minutes 1 second on 8 cores (`make test` 361 s, of which the
 spec rows of signoff/wta8.toml took 270 s and its three faults 53 s).
