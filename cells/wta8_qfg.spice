@@ -20,9 +20,20 @@ XMN out fg vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.
 * out lags its static level by C_out over its output conductance, which scales with this
 * current, so the pull-up sets most of the dead time.
 XMP1 out vss pullup vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* The upper half takes its gate from rst, so F draws nothing during precharge, when MN holds
-* out low anyway. That halves F's share of the power and pays for the stronger pull-up.
-XMP2 pullup rst vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The upper half is off during precharge, when MN holds out low anyway, and in a loser once
+* lift has risen. The winner's stays on, because its out is a 1 fF node that would leak and unlatch.
+XMP2 pullup cut vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* pull-up cut = rst or (lift and fb)
+* minimum sizes: only cut's edges at the window start and after the decision are timed
+XCN1 cut_b rst vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCN2 cut_b lift cut_stack vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCN3 cut_stack fb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCP1 cut_b rst cut_mid vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCP2 cut_mid lift vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCP3 cut_mid fb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCN4 cut cut_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCP4 cut cut_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * chain to fb
 * The first stage is current-starved, so it switches low (near 0.6 V at tt)
@@ -50,8 +61,9 @@ XP3 fb out_buf vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.5
 XRP fg rst_b vpre vpre sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * fg reset nfet: carries the low side at fast
 XRN fg rst vpre vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* x reset pfet: x back to vdd within a few ns
-XRX x rst_b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* x reset pfet. L 0.5: at L 0.15 it leaks tens of nA into x at ff, 125 C.
+* W 1 still brings x back to vdd within the precharge at slow.
+XRX x rst_b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * The pseudo-resistor keeps its gate at vpre, so it stays off while fg ramps
 * down and only leaks fg back toward vpre over microseconds.

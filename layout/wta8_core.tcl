@@ -121,7 +121,8 @@ proc mos {device xc yc} {
 #   pfets: vdd | MP2 | pullup | MP1 | out    out_b | P1 | starve    starve | PS | vdd  ntap
 #   nfets:                 vss | MN | out    out_b | N1 | vss   ptap
 # P1 and N1 share one poly gate, contacted once on P1. MP1 and PS take their gates from the vss bus
-# under the pfet row, MP2 from a short rst segment at its left. Xo is the x of out, yp the centre of
+# under the pfet row, MP2 from a short segment at its left, on cluster_gate (cut in a channel, rst in
+# the trip cell). Xo is the x of out, yp the centre of
 # the pfet row.
 
 proc fet {name type w l contact xc yd args} {
@@ -159,7 +160,7 @@ proc cluster_left {} {
 }
 
 proc cluster {xc yc} {
-    global f_input_w f_input_l f_pullup_w f_pullup_l chain_n_w chain_p_w starve_l cluster_out
+    global f_input_w f_input_l f_pullup_w f_pullup_l chain_n_w chain_p_w starve_l cluster_out cluster_gate
     set xo [expr {$xc - [cluster_half] + [cluster_left]}]
     set yp [expr {$yc - 2.15 + 0.71}]
     set xg [expr {$xo + 0.78}]
@@ -213,7 +214,7 @@ proc cluster {xc yc} {
 
     list \
         vss [list [expr {$xo - $f_pullup_l / 2.0 - 0.145}] $bus_y] \
-        rst [list [expr {$mp2_right - $f_pullup_l / 2.0}] $bus_y] \
+        $cluster_gate [list [expr {$mp2_right - $f_pullup_l / 2.0}] $bus_y] \
         vdd [list $vdd_left $yp] \
         vdd [list $vdd_right $yp] \
         out_b [list [expr {$xo + 0.56}] $yp] \
@@ -235,7 +236,7 @@ proc build_rows {rows x0 y0} {
             lassign $device name type w l d g s b exits
             if {$name eq "gap"} continue
             if {$name eq "cluster"} {
-                foreach net {vss rst vdd out_b} { if {[lsearch $nets $net] < 0} { lappend nets $net } }
+                foreach net [list vss $::cluster_gate vdd out_b] { if {[lsearch $nets $net] < 0} { lappend nets $net } }
                 continue
             }
             foreach term {d g s b} net [list $d $g $s $b] {
@@ -395,11 +396,12 @@ proc dummy {x y} {
 # global lines along the bottom of the row, away from fg, listed upward with the pitch below each
 # The NAND stands between channels 3 and 4, so fb k and fb 7-k share one line on either side of it.
 # steer and steer_b lie nearest the channels, well apart, because the dead time is their charging.
-# lift runs along the top of the arrays instead.
+# tbias lies between the rails, away from every switching line. lift runs along the top of the arrays
+# to C_lift and along the bottom to the pull-up cuts, joined by the NAND's riser.
 set global_lines {
-    vss 0 vdd 1.6 decided 1.6 pre 1.6
+    vss 0 tbias 1.6 vdd 1.6 decided 1.6 pre 1.6
     win0 1.6 win1 1.6 win2 1.6 win3 1.6 win4 1.6 win5 1.6 win6 1.6 win7 1.6
-    fb0 2.4 fb1 2.4 fb2 2.4 fb3 2.4 vpre 2.4 rst 1.6 rst_b 1.6
+    fb0 2.4 fb1 2.4 fb2 2.4 fb3 2.4 vpre 2.4 rst 1.6 rst_b 1.6 lift 2.4
     steer_b 4.0 steer 8.0}
 set global_nets {}
 set gy 0.8
@@ -417,20 +419,31 @@ set fb_low [tcl::mathfunc::min {*}[lmap k {0 1 2 3} {set global_y(fb$k)}]]
 set fb_high [tcl::mathfunc::max {*}[lmap k {0 1 2 3} {set global_y(fb$k)}]]
 
 # channel
-# One column per channel: mirror at the input pin, steering switches, F and its chain, the buffer,
-# and the MIM array above. fg is the array's bottom plate and comes down on m3 only, at the right
+# One column per channel: the trickle and the pull-up cut at the input pin, the line buffer beside the
+# mirror, steering switches, F and its chain, the buffer, and the MIM array above. fg is the array's bottom plate and comes down on m3 only, at the right
 # edge, to the fg devices at the right of the top row.
 
 set channel_rows [list \
     [list \
-        {M1 n 2 15 in_mid iin vss vss} \
-        {M3 n 2 15 out_mid iin vss vss} \
-        {M2 n 8 1 iin iin in_mid vss} \
-        {M4 n 8 1 iout iin out_mid vss}] \
+        {T p 1 16 iin tbias vdd vdd} \
+        {CN1 n 0.42 0.15 cut_b rst vss vss} \
+        {CN2 n 0.42 0.15 cut_b lift cut_stack vss} \
+        {CN3 n 0.42 0.15 cut_stack fb vss vss} \
+        {CN4 n 0.42 0.15 cut cut_b vss vss} \
+        {CP1 p 0.42 0.18 cut_b rst cut_mid vdd} \
+        {CP2 p 0.42 0.18 cut_mid lift vdd vdd} \
+        {CP3 p 0.42 0.18 cut_mid fb vdd vdd} \
+        {CP4 p 0.42 0.18 cut cut_b vdd vdd}] \
+    [list \
+        {B p 8 0.5 g vss iin vdd} \
+        {M1 n 2 15 in_mid g vss vss} \
+        {M3 n 2 15 out_mid g vss vss} \
+        {M2 n 8 1 g g in_mid vss} \
+        {M4 n 8 1 iout g out_mid vss}] \
     [list \
         {S1 n 0.42 0.3 x gate_integrate iout vss} \
         {S2 n 0.42 0.3 vdd gate_away iout vss} \
-        {RX p 1 0.15 x rst_b vdd vdd} \
+        {RX p 1 0.5 x rst_b vdd vdd} \
         {N3 n 2 0.15 fb out_buf vss vss} \
         {P3 p 1 0.15 fb out_buf vdd vdd} \
         {B1 p 0.42 0.18 fb_b fb vdd vdd} \
@@ -480,6 +493,7 @@ load wta8_channel
 array unset tracks
 array unset up
 array unset riser_x
+set cluster_gate cut
 set rows_top [build_rows $channel_rows 0.8 $global_top]
 
 set fg_y [expr {$rows_top + 0.6}]
@@ -572,14 +586,17 @@ set reach [dict create \
     vdd [list $global_y(vdd)] \
     vpre [list $global_y(vpre)] \
     rst [list $global_y(rst)] \
-    rst_b [list $global_y(rst_b)]]
+    rst_b [list $global_y(rst_b)] \
+    tbias [list $global_y(tbias)] \
+    lift [list $global_y(lift)]]
 build_risers 9.0 [expr {[tcl::mathfunc::min {*}$fg_xs] - 1.5}] $fixed $reach {gate_away gate_integrate}
-foreach net {vss vdd vpre rst rst_b} {
+foreach net {vss vdd vpre rst rst_b tbias lift} {
     via v3 $riser_x($net) $global_y($net)
 }
 via v3 $vss_x $exit_y
 array set channel_x [array get riser_x]
-set tracks_iout $tracks(0,iout)
+set tracks_iout $tracks(1,iout)
+set tracks_g $tracks(1,g)
 set channel_out $cluster_out
 set channel_fg_y $fg_y
 set channel_top [expr {$top_y + 1.7}]
@@ -588,6 +605,7 @@ save wta8_channel
 # trip cell
 # The cluster alone, as the benches' V_trip probe, so that they simulate it extracted like the core.
 load wta8_trip
+set cluster_gate rst
 set trip_vdd {}
 foreach {net pin} [cluster 0 0] {
     lassign $pin px py
@@ -624,7 +642,7 @@ proc logic_block {cell rows globals {upward {}} {apart {}}} {
     foreach net $apart { dict set fixed $net [expr {$edge + 1.2 + 5.0 * [lsearch $apart $net]}] }
 
     set reach $upward
-    foreach net $globals { dict set reach $net [list $global_y($net)] }
+    foreach net $globals { dict lappend reach $net $global_y($net) }
     build_risers 1.0 100 $fixed $reach $apart
     foreach net $globals {
         via v3 $riser_x($net) $global_y($net)
@@ -717,9 +735,23 @@ set strobe_rows [list \
         {M23 p 0.42 2 delay2 delay1 vdd vdd} \
         {M24 n 0.42 4 delay2 delay1 vss vss}]]
 
-set nand_w [logic_block wta8_nand_block $nand_rows {pre fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7 rst rst_b steer steer_b vdd vss} \
+set nand_w [logic_block wta8_nand_block $nand_rows {pre fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7 rst rst_b steer steer_b lift vdd vss} \
     [dict create lift [list $lift_y]] {steer steer_b}]
 set strobe_w [logic_block wta8_strobe_block $strobe_rows {win0 win1 win2 win3 win4 win5 win6 win7 decided vdd vss}]
+
+# trickle bias, beside the NAND
+set bias_rows [list \
+    [list \
+        {D p 12 4 tbias tbias vdd vdd} \
+        {L1 n 0.42 19 tbias vdd stack1 vss} \
+        {L2 n 0.42 19 stack1 vdd stack2 vss}] \
+    [list \
+        {L3 n 0.42 19 stack2 vdd stack3 vss} \
+        {L4 n 0.42 19 stack3 vdd stack4 vss}] \
+    [list \
+        {L5 n 0.42 19 stack4 vdd stack5 vss} \
+        {L6 n 0.42 19 stack5 vdd vss vss}]]
+set bias_w [logic_block wta8_bias_block $bias_rows {tbias vdd vss}]
 
 # core
 load wta8_core
@@ -730,11 +762,12 @@ proc place {cell name x} {
     identify $name
 }
 
-# two groups of four channels, each with its own dummy ring, and the NAND between them
+# two groups of four channels, each with its own dummy ring, and the NAND and the bias between them
 set group_w [expr {4 * $channel_w}]
 set nand_x [expr {$row_x0 + $group_w + $array_x0 + 4.5}]
+set bias_x [expr {$nand_x + $nand_w + 4.5}]
 set group_x(0) $row_x0
-set group_x(1) [expr {$nand_x + $nand_w + 4.5 - $array_x0 + 6.1}]
+set group_x(1) [expr {$bias_x + $bias_w + 4.5 - $array_x0 + 6.1}]
 proc channel_at {k} {
     global group_x channel_w
     expr {$group_x([expr {$k / 4}]) + ($k % 4) * $channel_w}
@@ -756,6 +789,7 @@ for {set k 0} {$k < 8} {incr k} {
     label_at xch${k}_x m4 [expr {$x + $channel_x(x)}] [expr {$exit_y - 1.2}]
     label_at xch${k}_fg m3 [expr {$x + $stem_x}] $channel_fg_y
     label_at xch${k}_iout m4 [expr {$x + $channel_x(iout)}] [lindex $tracks_iout 0]
+    label_at xch${k}_g m3 [expr {$x + [lindex $tracks_g 1]}] [lindex $tracks_g 0]
     label_at xch${k}_xqfg_out li [expr {$x + [lindex $channel_out 0]}] [lindex $channel_out 1] 0.17 0.3
 }
 
@@ -777,13 +811,14 @@ set row_end [expr {$group_x(1) + $group_w + $array_x0}]
 # NAND and strobe
 set strobe_x [expr {$row_end + 4.5}]
 place wta8_nand_block xnand $nand_x
+place wta8_bias_block xbias $bias_x
 place wta8_strobe_block xstrobe $strobe_x
 set core_w [expr {$strobe_x + $strobe_w + 0.5}]
 
 # global lines and ports
 # Each line runs only as far as its last tap. Ports are labelled at the left end of their line.
 proc line_span {net} {
-    global channel_x nand_x strobe_x block_riser core_w
+    global channel_x nand_x bias_x strobe_x block_riser core_w
     set xs {}
     if {[regexp {^(fb|win)([0-7])$} $net -> kind k]} {
         lappend xs [expr {[channel_at $k] + $channel_x($kind)}]
@@ -795,6 +830,9 @@ proc line_span {net} {
     }
     if {[info exists block_riser(wta8_strobe_block,$net)]} {
         lappend xs [expr {$strobe_x + $block_riser(wta8_strobe_block,$net)}]
+    }
+    if {[info exists block_riser(wta8_bias_block,$net)]} {
+        lappend xs [expr {$bias_x + $block_riser(wta8_bias_block,$net)}]
     }
     if {$net in {vdd vss vpre pre decided}} { lappend xs 0.8 [expr {$core_w - 0.8}] }
     list [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]

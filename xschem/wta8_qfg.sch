@@ -318,7 +318,7 @@ carries the low side at fast} 1040 -460 0 0 0.3 0.3 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -440 0 0 {name=RX
 W=1
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -332,8 +332,8 @@ C {devices/lab_pin.sym} 1480 -440 0 0 {name=lrxg lab=rst_b}
 C {devices/lab_pin.sym} 1520 -490 0 1 {name=lrxs lab=vdd}
 C {devices/lab_pin.sym} 1520 -390 0 1 {name=lrxd lab=x}
 C {devices/lab_pin.sym} 1540 -440 0 1 {name=lrxb lab=vdd}
-T {x reset pfet:
-x back to vdd within a few ns} 1640 -460 0 0 0.3 0.3 {}
+T {x reset pfet, L 0.5: at L 0.15 it leaks tens of nA
+into x at ff, 125 C; W 1 still resets x within the precharge} 1640 -460 0 0 0.3 0.3 {}
 
 T {pseudo-resistor} 2040 -720 0 0 0.4 0.4 {}
 T {The pseudo-resistor keeps its gate at vpre, so it stays off while fg ramps
