@@ -590,7 +590,7 @@ set reach [dict create \
     tbias [list $global_y(tbias)] \
     lift [list $global_y(lift)]]
 build_risers 9.0 [expr {[tcl::mathfunc::min {*}$fg_xs] - 1.5}] $fixed $reach {gate_away gate_integrate}
-foreach net {vss vdd vpre rst rst_b tbias lift} {
+foreach net {vss vdd vpre rst rst_b lift} {
     via v3 $riser_x($net) $global_y($net)
 }
 via v3 $vss_x $exit_y
@@ -777,11 +777,12 @@ for {set k 0} {$k < 8} {incr k} {
     set x [channel_at $k]
     place wta8_channel xch$k $x
 
-    # steering gates, feedback and output of channel k
+    # steering gates, trickle gate, feedback and output of channel k
     set steer_line(integrate) steer_b
     set steer_line(away) steer
     via v3 [expr {$x + $channel_x(gate_integrate)}] $global_y($steer_line(integrate))
     via v3 [expr {$x + $channel_x(gate_away)}] $global_y($steer_line(away))
+    via v3 [expr {$x + $channel_x(tbias)}] $global_y(tbias)
     via v3 [expr {$x + $channel_x(fb)}] $global_y(fb$k)
     via v3 [expr {$x + $channel_x(win)}] $global_y(win$k)
 
