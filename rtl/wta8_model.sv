@@ -1,15 +1,17 @@
 // Timed real-number model of wta8_core.
-// When pre falls, every channel's fg ramps down from its precharge level, so channel k crosses its trip
-// point at t_k = t_rel + C_eff V_dif / I_k. The first crossing raises its win bit and, t_inh later, decided.
-// A channel that crosses within t_dead of the first wins too, and one that would cross after pre rises
-// again never wins. The parameters are measured on the extracted core at each corner.
+// When pre falls, every channel's fg ramps down from its precharge level, carried by its input current and
+// the trickle I_t into every input, so channel k crosses its trip point at t_k = t_rel + C_eff V_dif /
+// (I_k + I_t). A channel with no input thus crosses too, late. The first crossing raises its win bit and,
+// t_inh later, decided. A channel that crosses within t_dead of the first wins too, and one that would cross
+// after pre rises again never wins. The parameters are measured on the extracted core at each corner.
 `timescale 1ns/1ps
 module wta8_model #(
-  parameter real C_EFF  = 400e-15,  // F
-  parameter real V_DIF  = 0.55,     // V
-  parameter real T_REL  = 5.0,      // ns, clock edge to the start of the ramp
-  parameter real T_INH  = 12.0,     // ns, fg crossing to decided
-  parameter real T_DEAD = 8.0       // ns, first crossing to the last steering switch opening
+  parameter real C_EFF     = 400e-15,  // F
+  parameter real I_TRICKLE = 0.0,      // A, the trickle into every input
+  parameter real V_DIF     = 0.55,     // V
+  parameter real T_REL     = 5.0,      // ns, clock edge to the start of the ramp
+  parameter real T_INH     = 12.0,     // ns, fg crossing to decided
+  parameter real T_DEAD    = 8.0       // ns, first crossing to the last steering switch opening
 ) (
   input  real        iin0,
   input  real        iin1,
@@ -37,7 +39,9 @@ module wta8_model #(
   // Crossing times
   // Inputs are sampled as the window opens. They must hold still until valid anyway.
   function automatic real ramp_ns(input real amps);
-    return (amps > 0.0) ? T_REL + 1.0e9 * C_EFF * V_DIF / amps : NEVER;
+    real total;
+    total = amps + I_TRICKLE;
+    return (total > 0.0) ? T_REL + 1.0e9 * C_EFF * V_DIF / total : NEVER;
   endfunction
 
   always @(negedge pre) begin

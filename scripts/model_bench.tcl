@@ -46,8 +46,11 @@ proc figures {name text names} {
 }
 
 # Parameters
-set raw [figures params [simulate params] {current_ua release_ns cross_ns decided_ns stop_ns fg_early_v fg_late_v fg_trip_v runner_won}]
-if {[catch {derive_parameters $raw} parameters]} {
+# The first deck (0.5 uA) gives the timing and the second (0.25 uA) the second slope of the same channel.
+set names {current_ua release_ns cross_ns decided_ns stop_ns fg_early_v fg_late_v fg_trip_v runner_won}
+set raw [figures params [simulate params] $names]
+set second [figures params_low [simulate params_low] $names]
+if {[catch {derive_parameters $raw $second} parameters]} {
     puts stderr "model: $parameters"
     exit 1
 }
@@ -73,7 +76,9 @@ foreach {source values} [list transistors $transistors model $model] {
 }
 
 puts "c_eff_ff = [format %.2f [expr {[dict get $parameters c_eff] * 1e15}]]"
+puts "trickle_na = [format %.2f [expr {[dict get $parameters i_t] * 1e9}]]"
 puts "v_dif_v = [format %.4f [dict get $parameters v_dif]]"
+puts "v_dif_low_v = [format %.4f [dict get $parameters v_dif_second]]"
 puts "v_trip_v = [format %.4f [dict get $parameters v_trip]]"
 puts "t_rel_ns = [format %.2f [dict get $parameters t_rel]]"
 puts "t_inh_ns = [format %.2f [dict get $parameters t_inh]]"

@@ -1,5 +1,6 @@
 * model parameters: channel 0 at 0.5 uA and channel 5 3% below it, 2 us clock
-* The window is 1 us long, so the 0.5 uA ramp crosses inside it at every corner.
+* The window is 1 us long, so the 0.5 uA ramp crosses inside it at every corner. This deck gives V_trip,
+* V_dif, t_rel, t_inh and t_dead, and its fg slope with that of params_low.sp (0.25 uA) C_eff and I_t.
 .param period=2u tstop=2u
 .include $ROOT/benches/common/harness.spice
 .option num_threads=1

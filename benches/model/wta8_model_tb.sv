@@ -2,11 +2,12 @@
 `timescale 1ns/1ps
 module wta8_model_tb;
 
-  parameter real C_EFF  = 400e-15;
-  parameter real V_DIF  = 0.55;
-  parameter real T_REL  = 5.0;
-  parameter real T_INH  = 12.0;
-  parameter real T_DEAD = 8.0;
+  parameter real C_EFF     = 400e-15;
+  parameter real I_TRICKLE = 0.0;
+  parameter real V_DIF     = 0.55;
+  parameter real T_REL     = 5.0;
+  parameter real T_INH     = 12.0;
+  parameter real T_DEAD    = 8.0;
 
   real iin [8];
   logic clk = 1'b0;
@@ -21,7 +22,9 @@ module wta8_model_tb;
   logic none;
   logic multi;
 
-  wta8_model #(.C_EFF(C_EFF), .V_DIF(V_DIF), .T_REL(T_REL), .T_INH(T_INH), .T_DEAD(T_DEAD)) core (
+  wta8_model #(
+    .C_EFF(C_EFF), .I_TRICKLE(I_TRICKLE), .V_DIF(V_DIF), .T_REL(T_REL), .T_INH(T_INH), .T_DEAD(T_DEAD)
+  ) core (
     .iin0(iin[0]), .iin1(iin[1]), .iin2(iin[2]), .iin3(iin[3]),
     .iin4(iin[4]), .iin5(iin[5]), .iin6(iin[6]), .iin7(iin[7]),
     .pre(pre), .win(win), .decided(decided)

@@ -1,7 +1,8 @@
 * model parameter measurements: stand-in waveforms of known answer
 * The clock edge is at 1.0005 us, steering releases 5 ns later and fg falls 1 mV/ns from 1.2 V to the
 * probe's 0.6 V, which it reaches 600 ns after release; decided follows the crossing by 15 ns and
-* steer_b falls 7 ns after it. At 0.5 uA that is C_eff 500 fF and V_dif 0.6 V.
+* steer_b falls 7 ns after it. With stand_in_low.sp (0.25 uA, 1100 ns) that is C_eff 550 fF, I_t 50 nA and
+* V_dif 0.6 V.
 Vdd vdd_core 0 1.8
 Vclk clk 0 pwl(0 0 1u 0 1.001u 1.8)
 Vramp ramp 0 pwl(0 1.2 2u 0.2)
