@@ -57,8 +57,9 @@ XP3 fb out_buf vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.5
 * The fg reset pfet sits in its own well tied to vpre. With the well at vdd,
 * body effect leaves it in weak inversion at ss, -40 C and vpre 1.0 V, and fg
 * stalls about 0.1 V below vpre after 400 ns.
-* W=4: 1.6 pF to within 1 mV of vpre in 400 ns at ss cold
-XRP fg rst_b vpre vpre sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* W=6: 1.6 pF to within 1 mV of vpre in 400 ns at ss cold. L 0.18: at L 0.15 it leaks
+* about 12 nA into a latched winner's fg at hot.
+XRP fg rst_b vpre vpre sky130_fd_pr__pfet_01v8 W=6 L=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * fg reset nfet: carries the low side at fast
 XRN fg rst vpre vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * x reset pfet. L 0.5: at L 0.15 it leaks tens of nA into x at ff, 125 C.

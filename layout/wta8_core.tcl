@@ -458,7 +458,7 @@ set channel_rows [list \
         {N2 n 0.42 0.15 out_buf out_b vss vss} \
         {P2 p 1.26 0.15 out_buf out_b vdd vdd} \
         {RN n 1 0.15 fg rst vpre vss d} \
-        {RP p 4 0.15 fg rst_b vpre vpre d} \
+        {RP p 6 0.18 fg rst_b vpre vpre d} \
         {PR p 0.42 1 fg vpre vpre vdd d}]]
 
 # array columns, bottom row first: C2 on fb; C3 on vss with C_lift at the top; C1 on x; fg marks a dummy
