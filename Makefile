@@ -8,10 +8,11 @@ LYP     := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
-SCHEMATICS := wta8_mirror wta8_steer wta8_qfg wta8_trip wta8_nand wta8_buffer wta8_strobe
+SCHEMATICS := wta8_mirror wta8_steer wta8_qfg wta8_trip wta8_nand wta8_buffer wta8_strobe wta8_line wta8_bias
 
-.PHONY: all cosim layout layout-caps layout-png lint demo test test-judge test-caps test-xschem test-model test-controller \
-	test-flow test-noise test-datasheet xschem-check sim crossings controller-bench flow datasheet-sweeps datasheet clean
+.PHONY: all cosim layout layout-caps layout-png lint demo test test-judge test-line test-caps test-xschem test-model \
+	test-controller test-flow test-noise test-datasheet test-leakage xschem-check sim crossings controller-bench flow \
+	leakage-table datasheet-sweeps datasheet clean
 
 all: cosim
 
@@ -74,6 +75,10 @@ datasheet:
 test-judge:
 	tclsh tests/judge.tcl
 
+# the input_step deck's line figures against waveforms with known answers
+test-line:
+	tclsh tests/line.tcl
+
 # drawn schematics against the SPICE cells, netlisted by xschem and compared by netgen
 xschem-check:
 	tclsh scripts/xschem_check.tcl $(SCHEMATICS)
@@ -106,7 +111,20 @@ test-noise:
 test-datasheet:
 	tclsh tests/datasheet.tcl
 
-test: cosim layout lint test-judge test-caps test-model test-controller test-flow test-noise test-datasheet layout-caps test-xschem xschem-check
+# off-state leakage of every device on x, fg and iout at fast and hot
+# signoff sim exits non-zero when the row is missed, so its status is ignored and the table is
+# printed anyway. The table fails by itself on a failed run or a missing or garbled figure.
+LEAKAGE_RUNS := $(BUILD)/leakage/spec/offleak
+leakage-table:
+	-signoff sim signoff/wta8.toml offleak --corner fast,hot --out $(BUILD)/leakage
+	tclsh scripts/leakage_table.tcl $(LEAKAGE_RUNS)/fast/run.log $(LEAKAGE_RUNS)/hot/run.log
+
+# the leakage table against stand-in run logs
+test-leakage:
+	tclsh tests/leakage_table.tcl
+
+test: cosim layout lint test-judge test-line test-caps test-model test-controller test-flow test-noise test-datasheet \
+	test-leakage layout-caps test-xschem xschem-check leakage-table
 	tclsh scripts/signoff_all.tcl $(CONFIGS)
 
 clean:

@@ -10,8 +10,8 @@ XMN out fg vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.
 * out lags its static level by C_out over its output conductance, which scales with this
 * current, so the pull-up sets most of the dead time.
 XMP1 out vss pullup vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* The upper half takes its gate from rst, so F draws nothing during precharge, when MN holds
-* out low anyway. That halves F's share of the power and pays for the stronger pull-up.
+* The upper half takes its gate from the port rst, which a channel drives from its pull-up cut
+* and the probe holds low, as a channel's cut is during its ramp.
 XMP2 pullup rst vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * first chain stage

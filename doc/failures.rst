@@ -160,3 +160,43 @@ Model's trip point taken at mid-rail
   the product C_eff V_dif is what the ramp measures. V_trip now comes from the harness's trip probe
   under its slow ramp, as in every whole-circuit deck, and the crossing is the winner's fg reaching
   it: 0.663 V, C_eff 401 fF and t_inh 14.4 ns at tt.
+
+Trickle bias at L = 20
+  The bias branch's nfet stack was first drawn as five W=0.42 L=20 devices. At slow (ss, -40 C) ngspice
+  found no operating point for it, even with gmin and source stepping, while L=19 converges at every
+  corner. The stack is now six L=19 devices, which also brings the branch under 1 uW at tt (0.82 uW,
+  ``signoff sim signoff/wta8.toml line``, schematic leaf cells).
+
+Trickle ratio off by the narrow-width effect
+  With the trickle at W=0.42 and the bias diode at W=4.2 (both L=8), the trickle carried a quarter of
+  the diode's current rather than a tenth, because the narrow pfet has the lower threshold. The
+  trickle is now W=1 L=16 and the diode W=12 L=4, and the ratio was set by simulation at each corner:
+  29.3 nA at tt, 22.7 nA at slow, 31.3 nA at fast and 20.6 nA at hot (``line`` bench).
+
+Lacking charge of a step from zero at hot
+  A step from 0 to 1 uA behind 1.1 pF, 500 ns before the window, still lacks 6.0 ns x I of mirrored
+  charge over the ramp at hot, against a budget of 5 ns (1.2 ns at tt against 3 ns). The line itself
+  is within 1.4 mV of its level when the window opens. The shortfall is the mirror's diode node g,
+  which still has 11.5 mV to go and settles with about 76 ns through the 0.5 pF of the mirror's
+  gates. g starts from the trickle's level, so only a larger trickle shortens it, and the trickle at
+  fast may not exceed 35 nA. The bias scales the trickle by 1.50 from 1.62 to 1.98 V at 125 C, so the
+  two budgets cannot both be met. Attempts, each with ``signoff sim`` of the line bench at hot and
+  fast (schematic leaf cells):
+
+  1. Diode W=12 L=4: 20.6 nA at hot and 31.3 nA at fast, 6.04 ns at hot. Kept.
+  2. Diode W=9 L=4: 25.4 nA at hot, 4.90 ns, but 38.4 nA at fast. Dropped.
+  3. The buffer at W=16 and W=24 to shrink the pin's swing: 5.61 and 6.08 ns at hot, with V_SD at 1 uA
+     down to 105 and 86 mV. Dropped.
+  4. Other diode shapes, to compress the supply dependence (W=3 L=1, W=1.2 L=0.5, W=20 L=8,
+     W=0.8 L=0.5): fast over hot from 1.50 to 1.70, no better than attempt 1. Dropped.
+
+  The stretch row line_charge_hot keeps the figure in view, and signoff/pending lists it. The
+  input_step row, which steps a channel from zero against a steady 0.95 uA behind 1 pF at every
+  corner, is met.
+
+fg reset pfet leaking into a latched fg
+  At L=0.15 the fg reset pfet (W=4) leaked 12 nA into a latched winner's fg at hot (fg 0.1 V, vpre
+  1.4 V, its gate 0.22 V above its source), 1.2% of 1 uA (``make leakage-table``). At W=8 L=0.5 it
+  leaked 0.47 nA, but the longer device's threshold left fg 177 mV short of vpre after 400 ns at ss with
+  low capacitors and vpre 1.0 V (``benches/crossings.toml`` qfg at ss_lowcap); W=6 L=0.25 left 73 mV.
+  It is now W=6 L=0.18: 0.46 nA at hot and 0.03 mV of reset error at that crossing.

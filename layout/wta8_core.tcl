@@ -395,13 +395,15 @@ proc dummy {x y} {
 
 # global lines along the bottom of the row, away from fg, listed upward with the pitch below each
 # The NAND stands between channels 3 and 4, so fb k and fb 7-k share one line on either side of it.
+# vpre, rst and rst_b lie between the fb lines, which are still during a window: side by side, a
+# winner's falling fb pulled its neighbour's fb and, through C2, the runner-up's fg down by 10 mV.
 # steer and steer_b lie nearest the channels, well apart, because the dead time is their charging.
 # tbias lies between the rails, away from every switching line. lift runs along the top of the arrays
 # to C_lift and along the bottom to the pull-up cuts, joined by the NAND's riser.
 set global_lines {
     vss 0 tbias 1.6 vdd 1.6 decided 1.6 pre 1.6
     win0 1.6 win1 1.6 win2 1.6 win3 1.6 win4 1.6 win5 1.6 win6 1.6 win7 1.6
-    fb0 2.4 fb1 2.4 fb2 2.4 fb3 2.4 vpre 2.4 rst 1.6 rst_b 1.6 lift 2.4
+    fb0 2.4 vpre 2.4 fb1 2.4 rst 2.4 fb2 2.4 rst_b 2.4 fb3 2.4 lift 2.4
     steer_b 4.0 steer 8.0}
 set global_nets {}
 set gy 0.8
@@ -735,8 +737,14 @@ set strobe_rows [list \
         {M23 p 0.42 2 delay2 delay1 vdd vdd} \
         {M24 n 0.42 4 delay2 delay1 vss vss}]]
 
+# The NAND's tracks and risers are spaced twice as far: at the usual pitch a winner's falling fb
+# pulled the fb of its neighbours, and through C2 their fg, down by up to 10 mV.
+set track_pitch [expr {2 * $track_pitch}]
+set riser_pitch [expr {2 * $riser_pitch}]
 set nand_w [logic_block wta8_nand_block $nand_rows {pre fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7 rst rst_b steer steer_b lift vdd vss} \
     [dict create lift [list $lift_y]] {steer steer_b}]
+set track_pitch [expr {$track_pitch / 2}]
+set riser_pitch [expr {$riser_pitch / 2}]
 set strobe_w [logic_block wta8_strobe_block $strobe_rows {win0 win1 win2 win3 win4 win5 win6 win7 decided vdd vss}]
 
 # trickle bias, beside the NAND

@@ -90,7 +90,7 @@ foreach corner $corners {
         error "no model parameters at $corner"
     }
     dict with model $corner {
-        set curve "$t_rel_ns + $t_inh_ns + $c_eff_ff * $v_dif_v / x"
+        set curve "$t_rel_ns + $t_inh_ns + $c_eff_ff * $v_dif_v / (x + $trickle_na / 1000.0)"
     }
     set colour [dict get $colours $corner]
     lappend plots "'[file join $work decision_$corner.dat]' with points pt 7 ps 1.2 lc rgb '$colour' title '$corner, extracted'"

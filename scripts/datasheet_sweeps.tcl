@@ -89,17 +89,17 @@ if {"power" in $sweeps} {
 }
 
 # input settling
-# The grid is refined to 25 fF between the last win and the first loss.
+# The grid is refined to 100 fF between the last win and the first loss.
 if {"settle" in $sweeps} {
-    set grid {0 50 100 150 200 300 400 600}
+    set grid {0 250 500 1000 1500 2000}
     set point_rows {}
     set limit_rows {}
-    foreach corner {tt slow hot} {
+    foreach corner {tt slow fast hot} {
         set runs [sweep input_settle $corner cadd [lmap cadd $grid {list ${cadd}f $cadd}] cadd_ff]
         lassign [settle_limit $runs] limit loss
-        if {$limit ne {} && $loss ne {} && $loss - $limit > 25} {
+        if {$limit ne {} && $loss ne {} && $loss - $limit > 100} {
             set refine {}
-            for {set cadd [expr {$limit + 25}]} {$cadd < $loss} {incr cadd 25} { lappend refine $cadd }
+            for {set cadd [expr {$limit + 100}]} {$cadd < $loss} {incr cadd 100} { lappend refine $cadd }
             set runs [dict merge $runs [sweep input_settle $corner cadd [lmap cadd $refine {list ${cadd}f $cadd}] \
                 cadd_ff ${corner}_refine]]
             lassign [settle_limit $runs] limit loss
@@ -175,7 +175,7 @@ if {"model" in $sweeps} {
     set arguments [list signoff/wta8.toml model --corner tt,slow,fast,hot -j 2 --out $folder]
     puts "signoff sim [join $arguments]"
     if {[catch {exec signoff sim {*}$arguments > $folder.log 2>@1}]} { fail "signoff sim failed, see $folder.log" }
-    set names {c_eff_ff v_dif_v v_trip_v t_rel_ns t_inh_ns t_dead_ns model_ns transistor_ns error_pct}
+    set names {c_eff_ff trickle_na v_dif_v v_trip_v t_rel_ns t_inh_ns t_dead_ns model_ns transistor_ns error_pct}
     set rows {}
     foreach corner {tt slow fast hot} {
         set run [read_figures [file join $folder spec model $corner]]

@@ -14,7 +14,7 @@ C {devices/ipin.sym} 40 -500 0 0 {name=p5 lab=rst}
 C {devices/ipin.sym} 40 -440 0 0 {name=p6 lab=rst_b}
 C {devices/ipin.sym} 40 -380 0 0 {name=p7 lab=vpre}
 C {devices/iopin.sym} 40 -1780 0 0 {name=p8 lab=vdd}
-C {devices/iopin.sym} 40 -200 0 0 {name=p9 lab=vss}
+C {devices/iopin.sym} 40 400 0 0 {name=p9 lab=vss}
 
 T {coupling capacitors, one 20 fF MIM unit} 240 -1680 0 0 0.4 0.4 {}
 T {MF is the unit count. The kit symbol netlists it as MF and m, never as mult, so edit MF only.} 240 -1640 0 0 0.3 0.3 {}
@@ -92,13 +92,15 @@ spiceprefix=X
 N 320 -1190 320 -1210 {lab=vdd}
 N 320 -1130 320 -1110 {lab=pullup}
 N 320 -1160 340 -1160 {lab=vdd}
-C {devices/lab_pin.sym} 280 -1160 0 0 {name=lmp2g lab=rst}
+C {devices/lab_pin.sym} 280 -1160 0 0 {name=lmp2g lab=cut}
 C {devices/lab_pin.sym} 320 -1210 0 1 {name=lmp2s lab=vdd}
 C {devices/lab_pin.sym} 320 -1110 0 1 {name=lmp2d lab=pullup}
 C {devices/lab_pin.sym} 340 -1160 0 1 {name=lmp2b lab=vdd}
-T {The upper half takes its gate from rst, so F draws nothing
-during precharge, when MN holds out low anyway. That halves
-F's share of the power and pays for the stronger pull-up.} 440 -1190 0 0 0.3 0.3 {}
+T {The upper half is off during precharge, when
+MN holds out low anyway, and in a loser once
+lift has risen. The winner's stays on, because
+its out is a 1 fF node that would leak
+and unlatch.} 440 -1190 0 0 0.3 0.3 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 300 -1020 0 0 {name=MP1
 W=0.42
@@ -116,9 +118,11 @@ C {devices/lab_pin.sym} 280 -1020 0 0 {name=lmp1g lab=vss}
 C {devices/lab_pin.sym} 320 -1070 0 1 {name=lmp1s lab=pullup}
 C {devices/lab_pin.sym} 320 -970 0 1 {name=lmp1d lab=out}
 C {devices/lab_pin.sym} 340 -1020 0 1 {name=lmp1b lab=vdd}
-T {two L=2.25 in series: about 2.5 uA at tt, no bias branch.
-out lags its static level by C_out over its conductance,
-which scales with this current, so it sets most of the dead time.} 440 -1050 0 0 0.3 0.3 {}
+T {two L=2.25 in series: about 2.5 uA at tt,
+no bias branch. out lags its static level by
+C_out over its output conductance, which
+scales with this current, so the pull-up
+sets most of the dead time.} 440 -1050 0 0 0.3 0.3 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 300 -880 0 0 {name=MN
 W=2
@@ -279,11 +283,11 @@ body effect leaves it in weak inversion at ss, -40 C and vpre 1.0 V, and fg
 stalls about 0.1 V below vpre after 400 ns.} 240 -680 0 0 0.3 0.3 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 300 -440 0 0 {name=RP
-W=4
-L=0.15
+W=6
+L=0.18
 nf=1
 mult=1
-ad=1.16 as=1.16 pd=8.58 ps=8.58
+ad=1.74 as=1.74 pd=12.58 ps=12.58
 model=pfet_01v8
 spiceprefix=X
 }
@@ -294,8 +298,10 @@ C {devices/lab_pin.sym} 280 -440 0 0 {name=lrpg lab=rst_b}
 C {devices/lab_pin.sym} 320 -490 0 1 {name=lrps lab=vpre}
 C {devices/lab_pin.sym} 320 -390 0 1 {name=lrpd lab=fg}
 C {devices/lab_pin.sym} 340 -440 0 1 {name=lrpb lab=vpre}
-T {W=4: 1.6 pF to within 1 mV
-of vpre in 400 ns at ss cold} 440 -460 0 0 0.3 0.3 {}
+T {W=6: 1.6 pF to within 1 mV of vpre
+in 400 ns at ss cold. L 0.18: at L 0.15
+it leaks about 12 nA into a latched
+winner's fg at hot.} 440 -460 0 0 0.3 0.3 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 900 -440 0 0 {name=RN
 W=1
@@ -332,8 +338,10 @@ C {devices/lab_pin.sym} 1480 -440 0 0 {name=lrxg lab=rst_b}
 C {devices/lab_pin.sym} 1520 -490 0 1 {name=lrxs lab=vdd}
 C {devices/lab_pin.sym} 1520 -390 0 1 {name=lrxd lab=x}
 C {devices/lab_pin.sym} 1540 -440 0 1 {name=lrxb lab=vdd}
-T {x reset pfet, L 0.5: at L 0.15 it leaks tens of nA
-into x at ff, 125 C; W 1 still resets x within the precharge} 1640 -460 0 0 0.3 0.3 {}
+T {x reset pfet. L 0.5: at L 0.15 it
+leaks tens of nA into x at ff, 125 C.
+W 1 still brings x back to vdd
+within the precharge at slow.} 1640 -460 0 0 0.3 0.3 {}
 
 T {pseudo-resistor} 2040 -720 0 0 0.4 0.4 {}
 T {The pseudo-resistor keeps its gate at vpre, so it stays off while fg ramps
@@ -356,3 +364,134 @@ C {devices/lab_pin.sym} 2120 -490 0 1 {name=lprs lab=vpre}
 C {devices/lab_pin.sym} 2120 -390 0 1 {name=lprd lab=fg}
 C {devices/lab_pin.sym} 2140 -440 0 1 {name=lprb lab=vdd}
 T {minimum size, leakage only} 2240 -450 0 0 0.3 0.3 {}
+
+T {pull-up cut = rst or (lift and fb)} 240 -300 0 0 0.4 0.4 {}
+T {minimum sizes: only cut's edges at the window start and after the decision are timed} 240 -260 0 0 0.3 0.3 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 300 -160 0 0 {name=CP2
+W=0.42
+L=0.18
+nf=1
+mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+model=pfet_01v8
+spiceprefix=X
+}
+N 320 -190 320 -210 {lab=vdd}
+N 320 -130 320 -50 {lab=cut_mid}
+N 320 -160 340 -160 {lab=vdd}
+C {devices/lab_pin.sym} 280 -160 0 0 {name=lcp2g lab=lift}
+C {devices/lab_pin.sym} 320 -210 0 1 {name=lcp2s lab=vdd}
+C {devices/lab_pin.sym} 320 -90 0 1 {name=lcp2d lab=cut_mid}
+C {devices/lab_pin.sym} 340 -160 0 1 {name=lcp2b lab=vdd}
+
+C {sky130_fd_pr/pfet_01v8.sym} 300 -20 0 0 {name=CP1
+W=0.42
+L=0.18
+nf=1
+mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+model=pfet_01v8
+spiceprefix=X
+}
+N 320 10 320 90 {lab=cut_b}
+N 320 -20 340 -20 {lab=vdd}
+C {devices/lab_pin.sym} 280 -20 0 0 {name=lcp1g lab=rst}
+C {devices/lab_pin.sym} 320 50 0 1 {name=lcp1d lab=cut_b}
+C {devices/lab_pin.sym} 340 -20 0 1 {name=lcp1b lab=vdd}
+
+C {sky130_fd_pr/nfet_01v8.sym} 300 120 0 0 {name=CN1
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+model=nfet_01v8
+spiceprefix=X
+}
+N 320 150 320 170 {lab=vss}
+N 320 120 340 120 {lab=vss}
+C {devices/lab_pin.sym} 280 120 0 0 {name=lcn1g lab=rst}
+C {devices/lab_pin.sym} 320 170 0 1 {name=lcn1s lab=vss}
+C {devices/lab_pin.sym} 340 120 0 1 {name=lcn1b lab=vss}
+
+C {sky130_fd_pr/pfet_01v8.sym} 900 -160 0 0 {name=CP3
+W=0.42
+L=0.18
+nf=1
+mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+model=pfet_01v8
+spiceprefix=X
+}
+N 920 -190 920 -210 {lab=vdd}
+N 920 -130 920 -110 {lab=cut_mid}
+N 920 -160 940 -160 {lab=vdd}
+C {devices/lab_pin.sym} 880 -160 0 0 {name=lcp3g lab=fb}
+C {devices/lab_pin.sym} 920 -210 0 1 {name=lcp3s lab=vdd}
+C {devices/lab_pin.sym} 920 -110 0 1 {name=lcp3d lab=cut_mid}
+C {devices/lab_pin.sym} 940 -160 0 1 {name=lcp3b lab=vdd}
+
+C {sky130_fd_pr/nfet_01v8.sym} 900 120 0 0 {name=CN2
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+model=nfet_01v8
+spiceprefix=X
+}
+N 920 90 920 70 {lab=cut_b}
+N 920 150 920 230 {lab=cut_stack}
+N 920 120 940 120 {lab=vss}
+C {devices/lab_pin.sym} 880 120 0 0 {name=lcn2g lab=lift}
+C {devices/lab_pin.sym} 920 70 0 1 {name=lcn2d lab=cut_b}
+C {devices/lab_pin.sym} 920 190 0 1 {name=lcn2s lab=cut_stack}
+C {devices/lab_pin.sym} 940 120 0 1 {name=lcn2b lab=vss}
+
+C {sky130_fd_pr/nfet_01v8.sym} 900 260 0 0 {name=CN3
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+model=nfet_01v8
+spiceprefix=X
+}
+N 920 290 920 310 {lab=vss}
+N 920 260 940 260 {lab=vss}
+C {devices/lab_pin.sym} 880 260 0 0 {name=lcn3g lab=fb}
+C {devices/lab_pin.sym} 920 310 0 1 {name=lcn3s lab=vss}
+C {devices/lab_pin.sym} 940 260 0 1 {name=lcn3b lab=vss}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -20 0 0 {name=CP4
+W=0.42
+L=0.18
+nf=1
+mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+model=pfet_01v8
+spiceprefix=X
+}
+N 1520 -50 1520 -70 {lab=vdd}
+N 1520 10 1520 90 {lab=cut}
+N 1520 -20 1540 -20 {lab=vdd}
+C {devices/lab_pin.sym} 1480 -20 0 0 {name=lcp4g lab=cut_b}
+C {devices/lab_pin.sym} 1520 -70 0 1 {name=lcp4s lab=vdd}
+C {devices/lab_pin.sym} 1520 50 0 1 {name=lcp4d lab=cut}
+C {devices/lab_pin.sym} 1540 -20 0 1 {name=lcp4b lab=vdd}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1500 120 0 0 {name=CN4
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+model=nfet_01v8
+spiceprefix=X
+}
+N 1520 150 1520 170 {lab=vss}
+N 1520 120 1540 120 {lab=vss}
+C {devices/lab_pin.sym} 1480 120 0 0 {name=lcn4g lab=cut_b}
+C {devices/lab_pin.sym} 1520 170 0 1 {name=lcn4s lab=vss}
+C {devices/lab_pin.sym} 1540 120 0 1 {name=lcn4b lab=vss}

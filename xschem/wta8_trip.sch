@@ -32,9 +32,9 @@ C {devices/lab_pin.sym} 280 -1160 0 0 {name=lmp2g lab=rst}
 C {devices/lab_pin.sym} 320 -1210 0 1 {name=lmp2s lab=vdd}
 C {devices/lab_pin.sym} 320 -1110 0 1 {name=lmp2d lab=pullup}
 C {devices/lab_pin.sym} 340 -1160 0 1 {name=lmp2b lab=vdd}
-T {The upper half takes its gate from rst, so F draws nothing
-during precharge, when MN holds out low anyway. That halves
-F's share of the power and pays for the stronger pull-up.} 440 -1190 0 0 0.3 0.3 {}
+T {The upper half takes its gate from the port rst, which a
+channel drives from its pull-up cut and the probe holds low,
+as a channel's cut is during its ramp.} 440 -1190 0 0 0.3 0.3 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 300 -1020 0 0 {name=MP1
 W=0.42
