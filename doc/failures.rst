@@ -200,3 +200,12 @@ fg reset pfet leaking into a latched fg
   leaked 0.47 nA, but the longer device's threshold left fg 177 mV short of vpre after 400 ns at ss with
   low capacitors and vpre 1.0 V (``benches/crossings.toml`` qfg at ss_lowcap); W=6 L=0.25 left 73 mV.
   It is now W=6 L=0.18: 0.46 nA at hot and 0.03 mV of reset error at that crossing.
+
+Neighbouring fb lines
+  On the first redrawn core the input_step deck at tt gave 1.2 mV of margin to a runner-up that stood
+  just left of the winner, against 11 mV for a runner-up in the other group of four (extracted core).
+  The fb lines ran side by side along the bottom and through the NAND, 8.2 fF from one to the next, so a
+  winner's falling fb pulled its neighbour's fb down and, through C2, that runner-up's fg by about
+  10 mV. vpre, rst and rst_b now lie between the fb lines, and the NAND's tracks and risers take twice
+  the usual pitch. The coupling is now 3 to 4.5 fF, and the margins at tt are 7.0, 7.3 and 4.6 mV
+  in the falling, stepping and rising windows (``signoff sim signoff/wta8.toml input_step``).
