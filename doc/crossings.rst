@@ -13,7 +13,9 @@ this page::
 which runs ``signoff sim benches/crossings.toml mirror qfg logic pattern resolution decision --corner
 ...`` over all nine crossings and keeps its output in build/crossings.log. The block benches
 (``benches/blocks/``) simulate the schematic leaf cells. The pattern, resolution and decision decks
-simulate the extracted core, as the rows do.
+simulate the extracted core, as the rows do. The Whole circuit and Blocks tables come from the first
+drawn core, before the line buffer and the pull-up cut, and were not run again on the redrawn core; the
+Input line section below was.
 
 .. list-table::
    :header-rows: 1
@@ -255,3 +257,89 @@ well under 1 mV in a window.
 The QFG block bench takes about 13 minutes at ff_cold against under a minute elsewhere: its DC sweep of
 the trip cell needs gmin stepping at almost every point there. It converges, and its figures are listed
 above.
+
+Input line
+----------
+
+The line buffer's block bench and the input_step deck were run on the redrawn core at every crossing
+with::
+
+    signoff sim benches/crossings.toml line --corner ss_lowcap,ff_cold,ff_hot_low_supply,sf_cold,sf_hot,fs_cold,fs_hot,tt_vpre_low,tt_vpre_high -j 4
+    signoff sim benches/crossings.toml input_step --corner fs_hot,sf_hot,fs_cold,sf_cold -j 4
+
+The line bench simulates the schematic leaf cells and input_step the extracted core. The line bench's
+figures are the nominal runs; its trickle_mismatch row also ran 16 seeds at each crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Pin at 2 uA (V)
+     - Under vdd - 0.35 V (mV)
+     - V_SD at 1 uA (mV)
+     - V_SD at 2 uA (mV)
+     - Trickle (nA)
+     - Lacking charge (ns x I)
+   * - ss_lowcap
+     - 1.218
+     - 52
+     - 357
+     - 288
+     - 22.7
+     - 0.30
+   * - ff_cold
+     - 1.249
+     - 382
+     - 424
+     - 358
+     - 51.1
+     - 0.06
+   * - ff_hot_low_supply
+     - 0.968
+     - 302
+     - 138
+     - 58
+     - 20.6
+     - 6.04
+   * - sf_cold
+     - 1.245
+     - 25
+     - 433
+     - 366
+     - 24.4
+     - 0.24
+   * - sf_hot
+     - 1.007
+     - 263
+     - 203
+     - 105
+     - 18.3
+     - 6.71
+   * - fs_cold
+     - 1.164
+     - 107
+     - 292
+     - 224
+     - 28.4
+     - 0.19
+   * - fs_hot
+     - 0.990
+     - 280
+     - 70
+     - 28
+     - 18.6
+     - 13.72
+   * - tt_vpre_low, tt_vpre_high
+     - 1.135
+     - 315
+     - 298
+     - 217
+     - 29.3
+     - 1.17
+
+The pin stays under vdd - 0.35 V at 2 uA at the sf cold crossing, by 25 mV. At fs_hot the buffer has
+only 70 mV of V_SD at 1 uA, so it is in triode there, and a step from zero lacks 13.7 ns x I. That is
+listed in signoff/pending. input_step still gives no error at fs_hot, but its runner-up dips 10.5 mV
+under V_trip and its F output passes the first chain stage's level by 45 mV before the lift step carries
+it back. At sf_hot, fs_cold and sf_cold input_step gives no error either, with runner-up margins of 9.5,
+8.2 and 15.8 mV and decisions within 431 ns.

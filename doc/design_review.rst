@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, and a second reading of the plan added the cases
 S1 to S5. The first whole circuit was then run at the corners and at the crossings of the specification's
 ranges (R9 to R12 and R18), and the plan for the drawn core and the model was read again (R13 to
-R17 and R19). Each line gives the failing case, its severity, what the design does about it, and the bench or
+R17 and R19). The landed core was then run behind a summing line, and the plan for the line buffer was
+read (R20 to R26). Each line gives the failing case, its severity, what the design does about it, and the bench or
 run that covers it. Benches named here are the decks under ``benches/`` run by ``signoff run
 signoff/wta8.toml``. A case marked open is listed in ``signoff/pending``.
 
@@ -192,8 +193,69 @@ signoff/wta8.toml``. A case marked open is listed in ``signoff/pending``.
      - A template's summing line adds its capacitance to the input. A channel that steps from zero to
        1 uA at the falling clock edge must slew its line to V_GS within the precharge, and with 0.3 pF
        more on every input it lost to a steady 0.95 uA at every corner.
-     - Costs resolution in the application, no row states it
-     - The datasheet gives the input timing and the largest added capacitance at which such a step still
-       wins, with its decision time: 75 fF at tt, 125 fF at slow and 100 fF at hot on the extracted
-       core, beside the benches' 100 fF. A standing bias on each input is left for later work.
-     - ``make datasheet-sweeps`` (outside CI), recorded in the datasheet
+     - Blocks use behind a template matcher
+     - Each input has a line buffer, a pfet common-gate stage from the pin to the mirror's diode node g
+       with its gate at vss, and a trickle of 20 to 31 nA from vdd into the pin, so the pin swings
+       about 0.2 V from zero to 1 uA and g starts from the trickle's level. The datasheet gives the
+       largest line capacitance at which the step still wins.
+     - input_step at tt, slow, fast and hot on the extracted core; ``make datasheet-sweeps`` (outside
+       CI), recorded in the datasheet
+   * - R20
+     - Steps between nonzero levels behind 1 pF. A channel falling from 2.0 to 0.95 uA still sank more
+       than 1 uA when the window opened, and only the lift step saved the runner-up. A channel rising
+       from 0.5 to 1.00 uA decided 7.5 ns late.
+     - Blocks use behind a template matcher
+     - The line buffer, as for R19. The pin then moves only by the buffer's own change of V_SG.
+     - input_step, whose windows fall from 2.0 to 0.95 uA, step from zero to 1.00 uA, and rise from
+       0.5 to 1.00 uA against a rival falling from 1.00 to 0.95 uA, each behind 1 pF
+   * - R21
+     - The x reset pfet at L 0.15 leaked 38 to 141 nA into x at ff, 125 C, about 4% of 1 uA at the hot
+       crossing, and the hot leakage row cannot see it because x stays at vdd there.
+     - Costs decision time and margin at hot and fast
+     - The x reset pfet is drawn at L 0.5. The table of every device on x, fg and iout also found the fg
+       reset pfet leaking 12 nA into a latched fg at hot, so it is now W=6 L=0.18. The worst device now
+       leaks 0.46 nA. The fg slope droop at hot fell from 6.7% to 4.0%. What is left comes from iout,
+       which the integrate switch holds near 0.9 V until x falls below it, so iout's own 35 fF then
+       discharges with x.
+     - off_leakage at fast and hot (``make leakage-table``); droop_pct in the decision and pattern decks
+   * - R22
+     - No fixed gate level for the buffer gives 0.1 V of V_SD at 2 uA at hot and keeps the pin under
+       vdd - 0.35 V at 2 uA at slow and at the sf cold crossing.
+     - Costs the source's headroom
+     - The gate stays at vss and the buffer enters triode at 2 uA at hot, with 58 mV of V_SD. At 1 uA it
+       keeps at least 138 mV at every corner.
+     - line_saturation at every corner, line_headroom at slow; the line bench at the sf cold crossing
+       (``benches/crossings.toml``)
+   * - R23
+     - At power-up a line with zero input is charged by the trickle alone and takes tens of
+       microseconds to reach its level. A step to 1 uA before that names a wrong winner with no flag.
+     - One wrong winner after power-up
+     - Open: a warm-up count and a ready output in wta8_ctrl, set from a bench that starts with the lines
+       at 0 V, are the next piece of work.
+     - open, listed in ``signoff/pending``
+   * - R24
+     - The plan's budget of 0.15 V of pin swing from zero to 1 uA cannot be met at 125 C, where the
+       floor is n U_T ln((1 uA + I_t)/I_t).
+     - Blocks the plan's own budget, no row
+     - The buffer is judged by the mirrored charge still lacking over the ramp after a step from zero
+       behind 1.1 pF: 1.2 ns x I at tt against 3 ns. At hot it lacks 6.0 ns x I against 5 ns, because
+       the mirror's diode node settles through 0.5 pF of gates. Only a larger trickle shortens that,
+       and the trickle at fast may not exceed 35 nA.
+     - line_charge at tt; the stretch row line_charge_hot, open and listed in ``signoff/pending``;
+       input_step prints each stepping pin's and g's distance from its level at the window start
+   * - R25
+     - The trickle shrinks every separation and ramp by I/(I + I_t) and adds its mismatch to the sigma,
+       but the plan kept the old dead-time budget.
+     - Costs margin on resolution, resolution_mismatch and pattern
+     - The trickle is 20.6 nA at hot and 31.3 nA at fast, with a sigma under 0.07% of 1 uA. The budget is
+       taken again with I + I_t in the datasheet: it allows 6.5, 9.8, 4.1 and 11.5 ns of dead time at
+       tt, slow, fast and hot against 7.0, 11.0, 5.0 and 6.5 ns measured, so the 8% row holds 2.6 to 2.9
+       sigma at tt, slow and fast rather than three. All 16 seeds pass at every corner.
+     - trickle_fast, trickle_mismatch; resolution and resolution_mismatch margins at every corner
+   * - R26
+     - A C_eff taken from one fg slope at 0.5 uA folds the trickle into C_eff and leaves the model
+       about 4% fast at fast.
+     - Costs model_agreement
+     - The model crosses at C_eff V_dif / (I_k + I_t), and the parameter decks take C_eff and I_t from
+       the fg slopes of one channel at 0.25 and 0.5 uA.
+     - model_agreement at tt, slow, fast and hot; ``tests/model.tcl``

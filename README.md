@@ -5,19 +5,22 @@ it names the largest of eight input currents, returning a one-hot code and a 3-b
 It is meant to sit behind a template matcher whose match currents are summed on a wire, so that the best
 template is named every microsecond.
 
-Each channel turns its input current into a voltage ramp on a quasi-floating gate (QFG). The first QFG
+Each input pin drives a line buffer, a pfet common-gate stage with a small trickle current, so that a
+template's summing line of up to 1 pF hardly moves when its current steps. Each channel turns its input
+current into a voltage ramp on a quasi-floating gate (QFG). The first QFG
 inverter to trip latches through a small capacitor from its own feedback node, and a global NAND then
 steers every channel's current to the supply, which freezes the losers above their trip point. The same
 NAND lifts every floating gate by about 90 mV through a one-unit capacitor, so a runner-up that was close
-behind moves away from its trip point instead of latching late.
+behind moves away from its trip point instead of latching late. Once lift has risen, the trip
+inverter's pull-up is cut in every channel that has not latched.
 
 ```
- iin[k]->[mirror]-iout-[steer]-x-||C1-fg-+-[F]-out-[chain]-fb-+-[buffer]- win[k] -+
-            (x8)          |     |        |                     |                   |
-                     vdd <+  x reset   C3, C_lift             +-||C2- back to fg   |
-                             to vdd    fg reset (transmission gate) to vpre        |
- pre ------------------------------------> [nand] <- fb[7:0]  steer, steer_b, lift |
-                                           [strobe] <- win[7:0] ------------------ +--> decided
+ iin[k]-[line]-g-[mirror]-iout-[steer]-x-||C1-fg-+-[F]-out-[chain]-fb-+-[buffer]- win[k] -+
+  trickle ^        (x8)          |     |        |    ^ pull-up cut  |                   |
+ [bias] --+ tbias           vdd <+  x reset   C3, C_lift            +-||C2- back to fg   |
+                                    to vdd    fg reset (transmission gate) to vpre       |
+ pre -------------------------------------------> [nand] <- fb[7:0]  steer, steer_b, lift|
+                                                  [strobe] <- win[7:0] ----------------- +--> decided
                  clk, rst_n --> [wta8_ctrl] --> pre, index[2:0], valid, result registers
 ```
 
@@ -37,15 +40,29 @@ corners.
 | function_typical, rotation (errors) | 0 | 0 | | | | met, extracted |
 | resolution, 1.00 against 0.95 uA (errors) | 0 | 0 | | | | met, extracted |
 | resolution_mismatch, 1.00 against 0.92 uA (errors, 16 seeds) | 0 | 0 | 0 | 0 | 0 | met, extracted |
-| decision_time (ns) | 450 | 245 | 360 | 160 | 413.5 | met, extracted |
+| decision_time (ns) | 450 | 242 | 357 | 157 | 404 | met, extracted |
 | hot_leakage (trips) | 0 | | | 0 | | met, extracted |
-| power (uW) | 40 | 36.7 | | | | met, extracted |
-| model_agreement (%) | 10 | 0.24 | 0.19 | 0.22 | 1.37 | met, model against extracted |
+| power (uW) | 40 | 31.2 | | | | met, extracted |
+| model_agreement (%) | 10 | 0.57 | 0.22 | 1.00 | 0.57 | met, model against extracted |
 | controller_bench (failures) | 0 | 0 | | | | met, Icarus |
 | controller_slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.109 | | | | met, routed controller |
 | controller_routed, routing DRC and antenna (violations) | 0 | 0 | | | | met, routed controller |
 | resolution_3pct, stretch (errors, 16 seeds) | 0 | 1 | | | | missed in one seed, extracted |
 | clock_2mhz, stretch (errors) | 0 | 0 | | | | met, extracted |
+
+The project adds rows of its own for the input line and the leakage. They are not the specification's,
+but once met they fail CI when missed.
+
+| row | limit | tt | slow | fast | hot | status |
+|---|---|---|---|---|---|---|
+| input_step, steps behind 1 pF more on every input (errors) | 0 | 0 | 0 | 0 | 0 | met, extracted |
+| line_charge, charge lacking after a step from zero (ns x I) | 3 | 1.17 | | | | met, schematic leaf cells |
+| line_charge_hot, stretch, the same at hot (ns x I) | 5 | | | | 6.04 | missed, schematic leaf cells |
+| line_saturation, buffer V_SD at 1 uA (mV) | at least 100 | 298 | 357 | 197 | 138 | met, schematic leaf cells |
+| line_headroom, pin under vdd - 0.35 V at 2 uA (mV) | at least 0 | | 52 | | | met, schematic leaf cells |
+| trickle_fast, mean trickle (nA) | 35 | | | 31.3 | | met, schematic leaf cells |
+| trickle_mismatch, sigma of the eight trickles against 1 uA (%, 16 seeds) | 0.3 | | | 0.064 | | met, schematic leaf cells |
+| off_leakage, worst off device on x, fg or iout, against 1 uA (%) | 0.5 | | | 0.036 | 0.046 | met, schematic leaf cells |
 
 Every whole-circuit deck also prints what the margins rest on:
 
@@ -69,25 +86,47 @@ switching the wrong way, and with each probed net missing, which must stop the d
 | figure | pattern tt | pattern slow | pattern fast | pattern hot | decision hot | resolution tt |
 |---|---|---|---|---|---|---|
 | V_trip (V) | 0.664 | 0.689 | 0.632 | 0.578 | 0.578 | 0.666 |
-| dead time (ns) | 6.5 | 10.5 | 5.0 | 6.5 | 6.0 | 8.0 |
-| runner-up margin (mV) | 31.2 | 39.8 | 21.0 | 57.1 | 152.8 | 11.9 |
-| winner's lowest fg (V) | 0.251 | 0.303 | 0.195 | 0.210 | 0.214 | 0.244 |
-| winner's lowest x (V) | 0.732 | 0.367 | 1.092 | 0.252 | 0.257 | 0.723 |
-| winner's iout at its crossing (V) | 0.938 | 0.686 | 1.185 | 0.599 | 0.603 | 0.920 |
-| fg slope droop (%) | -0.3 | -0.3 | 1.0 | 5.8 | 6.7 | -0.2 |
-| runner-up's F output under the chain's level (mV) | 645 | 751 | 462 | 533 | 566 | 560 |
-| lift step on the runner-up (mV) | 85 | 79 | 88 | 80 | 81 | 84 |
-| decision time, clock edge to valid (ns) | 175 | 256.5 | 115.5 | 290 | 413.5 | 245 |
+| dead time (ns) | 7.0 | 11.0 | 5.5 | 7.0 | 6.5 | 8.5 |
+| runner-up margin (mV) | 29.0 | 38.4 | 18.5 | 55.5 | 152.2 | 10.4 |
+| winner's lowest fg (V) | 0.251 | 0.303 | 0.194 | 0.210 | 0.214 | 0.243 |
+| winner's lowest x (V) | 0.730 | 0.365 | 1.089 | 0.250 | 0.255 | 0.720 |
+| winner's iout at its crossing (V) | 0.937 | 0.685 | 1.184 | 0.598 | 0.602 | 0.919 |
+| fg slope droop (%) | -1.3 | -1.1 | -0.1 | 3.7 | 3.6 | -0.9 |
+| runner-up's F output under the chain's level (mV) | 639 | 753 | 462 | 533 | 557 | 554 |
+| lift step on the runner-up (mV) | 90 | 79 | 94 | 86 | 87 | 90 |
+| decision time, clock edge to valid (ns) | 174 | 255.5 | 114.5 | 286.5 | 404 | 242 |
 
 The winner's iout stays at least 0.1 V above the mirror's 0.35 V compliance at its crossing at every
-corner. At hot the fg slope still falls by about 6% over the ramp. That is not the mirror, whose current
-moves by under 1%: x falls below the integrating switch's source level, iout follows it, and the
-capacitance on iout joins x's.
+corner. At hot the fg slope still falls by about 3.6% over the ramp (6.7% before the x reset pfet was
+lengthened). That is not the mirror, whose current moves by under 1%. The integrate switch holds iout
+near 0.9 V while x is above it, and once x falls below, iout follows it and its own capacitance (the
+mirror's drain, both switches and 16 fF of extracted wiring) discharges with x, about 35 fF by the slopes. In the decision deck at hot the fg slope is
+2.27 mV/ns while iout sits still and 2.08 mV/ns at the end of the ramp, where iout falls at 2.46 mV/ns.
 
-Over the 16 seeds of the 8% mismatch row the runner-up margin is 19.5 to 34.2 mV at tt, 23.4 to 42.7 mV
-at slow, 10.7 to 24.1 mV at fast and 39.6 to 57.7 mV at hot, and the decision time reaches 417.5 ns at
+Over the 16 seeds of the 8% mismatch row the runner-up margin is 9.7 to 30.7 mV at tt, 13.7 to 36.4 mV
+at slow, 3.3 to 20.4 mV at fast and 35.8 to 53.4 mV at hot, and the decision time reaches 410 ns at
 hot. In the 3% stretch row one of the 16 seeds ends a window with two winners. The stretch row gates
 nothing and stays in as a listed miss.
+
+The input_step deck runs three windows in sequence with 1 pF on every input beside the source's
+100 fF, each window starting from the last one's levels: a channel falling from 2.0 to 0.95 uA against
+a steady 1.00 uA, a channel stepping from zero to 1.00 uA against a steady 0.95 uA, and a channel rising
+from 0.5 to 1.00 uA while its rival falls from 1.00 to 0.95 uA.
+
+| figure | tt | slow | fast | hot |
+|---|---|---|---|---|
+| runner-up margin, falling, stepping, rising window (mV) | 7.0, 7.3, 4.6 | 12.6, 11.1, 10.0 | 1.9, -4.6, -1.2 | 23.7, 12.5, 19.0 |
+| runner-up's F output under the chain's level, worst window (mV) | 501 | 668 | -9.8 | 427 |
+| stepping pin's swing, 0 to 1 uA (mV) | 176 | 167 | 187 | 206 |
+| stepping pin and g left to go at the window start (mV) | -0.13, -3.0 | 0.04, -0.8 | -0.68, -9.4 | -1.42, -15.2 |
+| falling pin's swing, 2.0 to 0.95 uA (mV) | -36 | -29 | -48 | -63 |
+| falling pin and g left to go at the window start (mV) | 0.08, 0.22 | 0.03, -0.40 | 0.15, 0.85 | -0.17, -1.01 |
+| rising pin's swing, 0.5 to 1.00 uA (mV) | 32 | 26 | 38 | 38 |
+
+At fast the runner-up of the stepping window dips 4.6 mV under V_trip and its F output passes the first
+chain stage's level by 9.8 mV, and the lift step carries it back before it regenerates. That is the
+least margin of any row, and it comes from the fast corner's short ramp: without the added line the same
+window leaves 7.6 mV on the schematic.
 
 The runner-up margin may go negative without an error, as in the power deck, whose eight inputs lie
 between 0.9 and 1.1 uA. The runner-up then crosses V_trip just before steering starts, and the lift step
@@ -102,15 +141,17 @@ and the noise estimate.
 
 | block | file | what it does |
 |---|---|---|
+| wta8_line | cells/wta8_line.spice | line buffer, a pfet W=8 L=0.5 common-gate stage from the pin to the mirror's diode node g with its gate at vss, and the trickle pfet W=1 L=16 from vdd into the pin |
+| wta8_bias | cells/wta8_bias.spice | the trickle gates' reference, six nfets W=0.42 L=19 in series with their gates at vdd into a pfet diode W=12 L=4; no loop, 0.82 uW at tt |
 | wta8_mirror | cells/wta8_mirror.spice | self-cascode NMOS mirror, 1:1, bottom devices W=2 L=15 for 0.8% gain sigma |
 | wta8_steer | cells/wta8_steer.spice | two NMOS switches, iout to x (gate steer_b) and to vdd (gate steer) |
-| wta8_qfg | cells/wta8_qfg.spice | C1 1.47 pF, C3 0.18 pF, C2 79 fF and C_lift 20 fF from one 20 fF MIM unit; trip inverter F with an NMOS input and a long pfet pull-up, off during precharge; starved chain to fb; resets and pseudo-resistor |
+| wta8_qfg | cells/wta8_qfg.spice | C1 1.47 pF, C3 0.18 pF, C2 79 fF and C_lift 20 fF from one 20 fF MIM unit; trip inverter F with an NMOS input and a long pfet pull-up, cut during precharge and in every loser once lift rises (cut = rst or (lift and fb)); starved chain to fb; resets and pseudo-resistor |
 | wta8_trip | cells/wta8_trip.spice | F, its pull-up and the first chain stage alone, as drawn in every channel; the benches' V_trip probe |
 | wta8_nand | cells/wta8_nand.spice | lift = NAND of fb[7:0], steer = pre OR lift, steer_b, and the reset drivers rst, rst_b |
 | wta8_buffer | cells/wta8_buffer.spice | three tapered inverters from fb to win |
 | wta8_strobe | cells/wta8_strobe.spice | OR of win[7:0] and about 4 ns of delay (tt), giving decided |
-| wta8_channel | cells/wta8_channel.spice | mirror, steering, QFG cell and buffer of one channel |
-| wta8_core | cells/wta8_core.spice | eight channels, the NAND and the strobe; drawn by layout/wta8_core.tcl |
+| wta8_channel | cells/wta8_channel.spice | line buffer, mirror, steering, QFG cell and buffer of one channel |
+| wta8_core | cells/wta8_core.spice | eight channels, the bias, the NAND and the strobe; drawn by layout/wta8_core.tcl |
 | wta8_ctrl | rtl/wta8_ctrl.sv | controller, synthesisable SystemVerilog |
 | wta8_model | rtl/wta8_model.sv | timed real-number model of wta8_core, for the controller bench and the model agreement |
 
@@ -122,7 +163,7 @@ decided.
 
 ## Schematics
 
-The six leaf cells and the trip cell are also drawn in xschem under `xschem/`, each with its own symbol, using the kit's
+The eight leaf cells and the trip cell are also drawn in xschem under `xschem/`, each with its own symbol, using the kit's
 device symbols (`sky130_fd_pr/nfet_01v8.sym`, `pfet_01v8.sym` and `cap_mim_m3_1.sym`). The SPICE under
 `cells/` stays the source that the benches simulate. A schematic carries the same device names, sizes,
 junction areas, net names and port order as its cell, and the sizing reason of every device stands
@@ -156,14 +197,15 @@ planted mismatches of `tests/cases/xschem/planted.txt` and with stand-ins for th
 The core is drawn by one Magic script, `layout/wta8_core.tcl`, which `make layout` runs to write
 build/layout/wta8_core.gds. The same script writes build/layout/wta8_trip.gds, the trip cluster of a
 channel drawn alone, which the benches use as their V_trip probe. Its devices are those of wta8_qfg, so
-LVS of the core and of the trip cell holds both schematics to the script's one set of sizes. It places Magic's sky130 device generators and joins them with straight
+LVS of the core and of the trip cell holds both schematics to the script's one set of sizes. In a
+channel the cluster's MP2 takes its gate from the pull-up cut, and in the trip cell from its port rst. It places Magic's sky130 device generators and joins them with straight
 wires of its own. The MIM unit counts and the sizes of F, its pull-up and the first chain stage are
 variables at the top of the script, and the cells in cells/ must carry the same values.
 
-The eight channels stand in a row, all in the same orientation, in two groups of four with the NAND
-between channels 3 and 4 and the strobe at the right end. A channel is a column of three device rows.
-From the bottom these are the mirror at the input pin (the W=2 L=15 pair side by side), then the
-steering switches, the x reset, the last chain stage and the buffer, and a top row with the trip
+The eight channels stand in a row, all in the same orientation, in two groups of four with the NAND and
+the trickle bias between channels 3 and 4 and the strobe at the right end. A channel is a column of four
+device rows. From the bottom these are the trickle pfet and the pull-up cut's gates at the input pin,
+then the line buffer beside the mirror (the W=2 L=15 pair side by side), then the steering switches, the x reset, the last chain stage and the buffer, and a top row with the trip
 cluster, the second chain stage and the fg devices. Each row sends its terminals down on m2 to a zone
 of m3 tracks below it, and m4 risers join the zones. The nwells are at vdd except the fg reset pfet's,
 which is at vpre, and every substrate tap is on vss.
@@ -177,16 +219,20 @@ MN to that gate, and out_b is a short m1 column. Every other device has its own 
 tie.
 
 The global lines run along the bottom of the row, each only as far as its last tap. Because the NAND
-stands in the middle, fb k and fb 7-k share one line on either side of it. steer_b lies 4 um above rst_b
-and steer another 8 um higher, nearest the channels. The fb lines are on a 2.4 um pitch and the rest on
-1.6 um. Both steering gate risers of a channel cross both steering lines and keep 2 um from their
+stands in the middle, fb k and fb 7-k share one line on either side of it. tbias lies between vss and
+vdd, away from every switching line. vpre, rst and rst_b lie between the fb lines, which are still
+during a window, because side by side a winner's falling fb pulled its neighbours' fb and, through C2,
+their fg down. lift runs below steer_b as well as along the top, for the pull-up cuts. steer_b lies
+4 um above lift and steer another 8 um higher, nearest the channels. The fb lines and their separators
+are on a 2.4 um pitch and the rest on 1.6 um. In the NAND block the tracks and risers take twice the
+usual pitch, for the same reason. Both steering gate risers of a channel cross both steering lines and keep 2 um from their
 neighbours, so the line that each gate takes is set by one via in the placement loop. In the NAND
 block the risers of steer and steer_b stand right of the device rows, 5 um apart, so that they do not
 run beside each other, vdd or rst_b over the block's whole height.
 
-lift runs on m4 along the top of the core, 3 um above the upper dummy ring. The NAND's lift riser climbs
-to it between the two groups, and each channel's C_lift leaves its array upward on m5 across the ring.
-Because of this, lift needs no riser through the device area of each channel.
+lift also runs on m4 along the top of the core, 3 um above the upper dummy ring. The NAND's lift riser
+climbs to it between the two groups, and each channel's C_lift leaves its array upward on m5 across the
+ring.
 
 Each channel's MIM array has 10 rows of the 3 x 3 um unit on a 4.8 x 3.9 um pitch, close to the smallest
 that the MIM spacing and the m4 of the bottom plate contacts allow. fg is one met3 plate that ends at the
@@ -197,8 +243,9 @@ across the ring, C3 joins the ring below it and C_lift leaves upward. A ring of 
 around each group of four arrays, with a dummy column at each end of the group. The channel is as wide
 as its device rows need, so neighbouring arrays stand about 10 um apart.
 
-The steering gates of channel k are joined to steer and steer_b, and its fb and win to their global
-lines, by vias placed in the core's placement loop, so a per-channel slip is a small change there.
+The steering gates of channel k are joined to steer and steer_b, and its trickle gate, fb and win to
+their global lines, by vias placed in the core's placement loop, so a per-channel slip is a small change
+there.
 
 | command | does |
 |---|---|
@@ -207,9 +254,9 @@ lines, by vias placed in the core's placement loop, so a per-channel slip is a s
 | `make layout-caps` | extracts the core and prints the capacitance on each channel's fg and x |
 | `make layout-png` | redraws doc/wta8_core.png |
 
-The core measures 568.3 x 147.2 um (0.084 mm2) and the trip cell 71.7 um2. DRC is clean in both decks
+The core measures 624.2 x 170.9 um (0.107 mm2) and the trip cell 71.7 um2. DRC is clean in both decks
 and LVS matches for both cells (`signoff run signoff/wta8_core.toml`, which ends SIGNOFF PASS). The probed inner nets are labelled in the top cell under their flat names
-(xch0_fg, xch0_x, xch0_iout, xch0_xqfg_out, steer_b, lift and steer), because `signoff` rewrites a
+(xch0_fg, xch0_x, xch0_iout, xch0_g, xch0_xqfg_out, steer_b, lift and steer), because `signoff` rewrites a
 probe such as v(xdut.xch0.fg) to xdut.xch0_fg, and under a layout fault only labels name the nets.
 
 The capacitances below come from the extracted layout (`make layout-caps`, which writes
@@ -218,13 +265,16 @@ included, because the models carry it.
 
 | net | each channel | spread over the eight | largest part |
 |---|---|---|---|
-| fg | 183.4 to 184.2 fF | 0.84 fF | 120.5 fF to x, parallel to C1, and 53.7 to 54.5 fF to vss |
-| x | 146.2 fF | 0.0 fF | 120.5 fF to fg and 18.7 fF to vss |
+| fg | 184.4 to 185.2 fF | 0.85 fF | 120.5 fF to x, parallel to C1, and 54.2 to 55.0 fF to vss |
+| x | 146.0 fF | 0.0 fF | 120.5 fF to fg |
 | F's output (out) | 1.0 fF | | 0.5 fF to vss |
-| out_b | 5.2 fF | | 2.1 fF to vss and 1.5 fF to rst_b |
-| fb | 48 to 65 fF | | the line to the NAND |
-| steer, steer_b | 113, 112 fF | | 53 and 45 fF to vss, mostly the line, and about 14 fF between the two |
-| lift | 84 fF | | 63 fF to vss, mostly the line along the top |
+| out_b | 5.2 fF | | 2.1 fF to vss |
+| g, the mirror's diode node | 35.2 fF | | 25.2 fF to vss |
+| iin, the pin | 17.7 fF | | 6.3 fF to vss |
+| fb | 58 to 79 fF | | the line to the NAND and its riser there, 3 to 4.5 fF to the next fb |
+| steer, steer_b | 137, 137 fF | | 64 and 52 fF to vss, mostly the line |
+| lift | 217 fF | | 119 fF to vss, the lines along the top and the bottom and the 16 gates of the pull-up cuts |
+| tbias | 260 fF | | the line along the row, beside the trickle gates' own 1.1 pF |
 
 Each unit's top plate adds about 1.6 fF of edge coupling to its bottom plate in Magic's extraction,
 which accounts for most of the fg to x figure. Of the 54 fF from fg to vss, about 15 fF is this edge
@@ -237,16 +287,17 @@ The pattern deck passes on the extracted core at every corner (`signoff run sign
 
 | corner | errors | dead time (ns) | runner-up margin (mV) | decision time (ns) |
 |---|---|---|---|---|
-| tt | 0 | 6.5 | 31.2 | 175 |
-| slow | 0 | 10.5 | 39.8 | 256.5 |
-| fast | 0 | 5.0 | 21.0 | 115.5 |
-| hot | 0 | 6.5 | 57.1 | 290 |
+| tt | 0 | 7.0 | 29.0 | 174 |
+| slow | 0 | 11.0 | 38.4 | 255.5 |
+| fast | 0 | 5.5 | 18.5 | 114.5 |
+| hot | 0 | 7.0 | 55.5 | 286.5 |
 
 Most of the dead time is F's regeneration. Its output lags the level that fg would give it at rest by
 about C_out over the output conductance of MN and the pull-up, and both scale with the pull-up current.
 The pull-up is off during precharge, which left room in the power row for two L=2.25 pfets in place of
-two L=4. At tt, F's output reaches 0.6 V 2.2 ns after the winner's fg crosses V_trip, out_b falls at
-4.9 ns, fb at 5.5 ns and steer_b at 7.4 ns. The runner-up's lowest fg comes as the winner's fb falls,
+two L=4. On the first drawn core at tt, F's output reached 0.6 V 2.2 ns after the winner's fg crossed
+V_trip, out_b fell at 4.9 ns, fb at 5.5 ns and steer_b at 7.4 ns; the redrawn core's dead time is
+0.5 ns longer. The runner-up's lowest fg comes as the winner's fb falls,
 because the winner's kick pulls every fg down by about 1 mV through lift and the lift step follows, so
 the NAND's delay has little effect on the margin.
 
@@ -256,7 +307,7 @@ the NAND's delay has little effect on the margin.
 |---|---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V | core supply |
 | vpre | input | 1.0 to 1.4 V | precharge voltage, through its source impedance |
-| iin[7:0] | input | 0 to 2 uA sunk | pin below 0.93 V at 2 uA; must be stable from the falling clk edge before the window until valid |
+| iin[7:0] | input | 0 to 2 uA sunk | pin 0.70 to 1.02 V at zero input and at most 1.22 V at 2 uA over the corners, up to 1 pF of line; must be stable from the falling clk edge before the window until valid |
 | pre | input | logic | high: precharge and steer to vdd |
 | win[7:0] | output | logic | one-hot, held until the next precharge |
 | decided | output | logic | rises about 4 ns after the first win bit |
@@ -339,14 +390,16 @@ stand-in reports of known answer.
 ## Model
 
 `rtl/wta8_model.sv` is a timed real-number model of wta8_core with the core's ports, the input currents
-as reals. When pre falls, channel k crosses its trip point at t_k = t_rel + C_eff V_dif / I_k. The first
+as reals. When pre falls, channel k crosses its trip point at t_k = t_rel + C_eff V_dif / (I_k + I_t),
+where I_t is the trickle that every input carries besides its own current. The first
 crossing raises its win bit and decided follows t_inh later. A channel that crosses within t_dead of the
 first wins too, and nothing wins once pre is high again.
 
 The `model` bench (`scripts/model_bench.tcl`) takes the parameters at each corner from a deck on the
 extracted core with its controller, the trip probe and the kit inverters that carry pre
-(`benches/model/params.sp`). Channel 0 carries 0.5 uA and channel 5 3% less, on a 2 us clock so that
-even the hot corner's 800 ns ramp crosses inside the window. Neither compared case is used for a
+(`benches/model/params.sp` and `benches/model/params_low.sp`). Channel 0 carries 0.5 uA and channel 5
+3% less, on a 2 us clock, and in the second deck 0.25 uA and 3% less, on a 4.4 us clock, so that even the
+hot corner's 1.46 us ramp at 0.25 uA crosses inside the window. Neither compared case is used for a
 parameter.
 
 | parameter | measured as |
@@ -354,7 +407,7 @@ parameter.
 | t_rel | clock edge to steer_b rising, the release of the steering switches |
 | V_trip | the trip probe's level, as in every whole-circuit deck |
 | V_dif | the start of the ramp less V_trip, the start taken on the line through fg 20 and 100 ns after release |
-| C_eff | 0.5 uA times the time from release to the fg crossing, over V_dif |
+| C_eff, I_t | from the fg slopes s = V_dif / (release to crossing) at the two currents, with s = (I + I_t) / C_eff |
 | t_inh | the fg crossing to decided |
 | t_dead | the fg crossing to steer_b falling |
 
@@ -363,20 +416,25 @@ and on the pattern, runs the same two cases on the extracted core in its own dec
 (`benches/model/transistors.sp`), and prints model.error_pct for the decision case. From the model
 bench at each corner (model figures from the model, transistor figures from the extracted core):
 
-| corner | C_eff (fF) | V_dif (V) | V_trip (V) | t_rel (ns) | t_inh (ns) | t_dead (ns) | decision, model (ns) | decision, transistors (ns) | error (%) | pattern, model (ns) | pattern, transistors (ns) | error (%) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 401.4 | 0.559 | 0.663 | 4.74 | 14.35 | 5.48 | 243.3 | 243.9 | 0.24 | 173.7 | 173.8 | 0.07 |
-| slow | 453.8 | 0.729 | 0.689 | 6.70 | 21.81 | 9.25 | 359.5 | 358.9 | 0.19 | 256.8 | 255.3 | 0.61 |
-| fast | 361.9 | 0.396 | 0.632 | 3.91 | 11.24 | 3.57 | 158.6 | 159.0 | 0.22 | 114.1 | 114.2 | 0.07 |
-| hot | 475.2 | 0.842 | 0.578 | 4.87 | 13.10 | 2.31 | 418.2 | 412.5 | 1.37 | 294.0 | 289.0 | 1.73 |
+| corner | C_eff (fF) | I_t (nA) | V_dif (V) | V_trip (V) | t_rel (ns) | t_inh (ns) | t_dead (ns) | decision, model (ns) | decision, transistors (ns) | error (%) | pattern, model (ns) | pattern, transistors (ns) | error (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 401.7 | 18.8 | 0.557 | 0.663 | 5.17 | 14.61 | 6.18 | 239.5 | 240.8 | 0.57 | 172.2 | 172.8 | 0.40 |
+| slow | 451.9 | 11.1 | 0.728 | 0.689 | 7.36 | 22.13 | 10.32 | 354.8 | 355.5 | 0.22 | 254.6 | 254.4 | 0.08 |
+| fast | 357.8 | 20.4 | 0.395 | 0.632 | 4.24 | 11.54 | 4.18 | 154.4 | 155.9 | 1.00 | 112.0 | 113.0 | 0.96 |
+| hot | 456.3 | 11.1 | 0.844 | 0.578 | 5.33 | 14.52 | 4.14 | 400.7 | 403.0 | 0.57 | 283.4 | 285.4 | 0.72 |
 
-The model is 1.4% slow at hot, where the 0.5 uA ramp takes 800 ns. t_dead at 0.5 uA is shorter than
+The fitted I_t is the trickle less what the benches' 100 Mohm source resistance takes from each pin
+(about 9 to 12 nA at the pin's level), because the compared cases carry the same resistance. Taken from
+the 0.5 uA slope alone, C_eff would fold the trickle in and leave the model 1.3 to 2.9% fast on the same
+runs. t_dead at 0.5 uA is shorter than
 the dead time that the whole-circuit decks print at 1 uA, because on a slow ramp F's output reaches the
 first chain stage's level (about 0.6 V) before fg reaches the probe's trip point, taken at vdd/2.
 `tests/model.tcl` checks the figure reading, the parameter arithmetic, the parameter deck's
 measurements on stand-in waveforms of known answer (and one with twice the slope), and the model in
 Icarus against 5 ns + 400 fF x 0.5 V / 1 uA + 10 ns, with C_eff doubled, with no crossing in the window
-and with a parameter missing.
+and with a parameter missing. It also checks the two-slope fit on known answers in both orders, with the
+currents swapped against their slopes and with the same current twice, and the model with a trickle of
+25 nA and of -10 nA against hand-computed times.
 
 ## Running it
 
@@ -384,6 +442,7 @@ and with a parameter missing.
 make demo              # the pattern through the whole circuit at tt: winner, index and decision time
 make layout            # the drawn core and trip cell, build/layout/*.gds
 make layout-caps       # each channel's extracted capacitance on fg and x, and its spread
+make leakage-table     # off-state leakage of every device on x, fg and iout at fast and hot
 make controller-bench  # the controller around the model in Icarus, with the reset test
 make flow              # the controller through OpenROAD, timed at slow and fast
 make test              # the tests below, then signoff run, whole, on each configuration in signoff/
@@ -397,9 +456,10 @@ make datasheet         # the datasheet's plots from those tables, with gnuplot
 the tests of the project's own measurements against inputs of known answer: `tests/judge.tcl` feeds the
 window judge of the decks (`benches/common/judge.ctl`) with waveform stand-ins, `tests/model.tcl` the
 model bench, `tests/controller.tcl` the controller bench's reading, `tests/flow.tcl` the flow's report
-readers, `tests/noise.tcl` the noise estimate and `tests/datasheet.tcl` the sweeps' collection, and then
-come the tests of the capacitance report and of the schematic check. It prints each channel's extracted
-capacitance. The tests need the project's sign-off command `signoff`, which supplies the kit's models,
+readers, `tests/noise.tcl` the noise estimate, `tests/datasheet.tcl` the sweeps' collection,
+`tests/line.tcl` the input_step deck's line figures (`benches/common/line.ctl`) and
+`tests/leakage_table.tcl` the leakage table, and then come the tests of the capacitance report and of
+the schematic check. It prints each channel's extracted capacitance and the leakage table. The tests need the project's sign-off command `signoff`, which supplies the kit's models,
 corners and mismatch seeds to the decks and extracts the drawn cells. Only SIGNOFF PASS, its last line,
 is signed off. While a row of the specification stands in `signoff/pending` the run ends SIGNOFF OPEN.
 `make test` also needs ngspice 45 with its Icarus co-simulation library, Icarus Verilog, Verilator for the
@@ -408,12 +468,13 @@ OpenROAD-flow-scripts under FLOW_HOME for the flow, and sky130A under PDK_ROOT. 
 the decks through ngspice's d_cosim, compiled by `make`. `make datasheet` also needs gnuplot, which CI
 does not use.
 
-Four planted faults run in `signoff run`, each a patch applied to a copy.
+Five planted faults run in `signoff run`, each a patch applied to a copy.
 
 | patch | slip | caught by |
 |---|---|---|
 | `tests/faults/swapped_steering.patch` | channel 3's steering gates exchanged in the schematic and the layout alike, with `make layout` | function_typical on the extracted core (LVS still matches) |
-| `tests/faults/c3_units_extra.patch` | C3 with four units too many in every channel, in the cell and the layout script alike, with `make layout` | decision_time at hot (500.5 ns) |
+| `tests/faults/c3_units_extra.patch` | C3 with four units too many in every channel, in the cell and the layout script alike, with `make layout` | decision_time at hot (494 ns) |
+| `tests/faults/trickle_gate_on_vdd.patch` | channel 3's trickle gate joined to the vdd line instead of tbias, in the schematic and the layout alike, with `make layout` | input_step at every corner, where channel 3's line is still 0.41 to 0.44 V short when its window opens (LVS still matches) |
 | `tests/faults/multi_from_decided.patch` | multi decoded from the decision copy, which precharge clears, instead of the frame copy | controller_bench (the tie cases) |
 | `tests/faults/fb_via_missing.patch` | channel 5's fb via left out of the layout alone, with `make layout` | LVS of `signoff/wta8_core.toml` |
 
@@ -422,10 +483,14 @@ row.
 
 ## Open items
 
-`signoff/pending` lists what is still unmet. Only the 3% stretch row stands there, with 1 error at tt:
-in seed 1 of its 16 the runner-up latches as well (its fg ends 388 mV below V_trip) on the extracted
-core. The other 15 seeds give no error, with runner-up margins from -9.0 to 6.0 mV, so the lift step
-rescues several of them. A stretch row gates nothing, and the case stays in as a listed miss.
+`signoff/pending` lists what is still unmet, and none of it gates a row of the specification.
+
+| item | figure |
+|---|---|
+| resolution_3pct, stretch | 1 error in each of seeds 1, 9 and 14 of 16 at tt, where the runner-up latches as well (its fg ends 318 to 407 mV below V_trip) on the extracted core. The other 13 seeds give no error, with runner-up margins from -11.8 to 3.0 mV, so the lift step rescues several of them. Before the trickle one seed missed: the trickle shrinks 3% to 2.9%. |
+| line_charge_hot, stretch | 6.04 ns x I of charge still lacking after a step from zero at hot, against 5 ns, from the mirror's diode node; the four attempts are in doc/failures.rst |
+| line_saturation at the fs hot crossing | the buffer has 70 mV of V_SD at 1 uA (fs, 1.62 V, 125 C), under its 0.1 V; input_step still has no error there, with a runner-up margin of -10.5 mV rescued by the lift step (doc/crossings.rst) |
+| warm_up | the power-up warm-up of design review R23, not built yet |
 
 A whole `.ci/run` on a clean clone took 6 minutes 1 second on 8 cores (`make test` 361 s, of which the
 spec rows of signoff/wta8.toml took 270 s and its three faults 53 s).

@@ -4,12 +4,15 @@ wta8 is an eight-input current-mode winner-take-all for SKY130 (sky130A). Once p
 the largest of eight sunk input currents as a one-hot code and, through its controller, as a 3-bit index
 with a valid bit. It separates inputs 5% apart at 1 uA and decides within 450 ns of the clock edge.
 
-Each input is copied by a self-cascode NMOS mirror and discharges a quasi-floating gate (fg) through a
+Each input pin is held by a line buffer, a pfet common-gate stage with a trickle of 20 to 31 nA from the
+supply, so that the template's summing line hardly moves when its current steps. The current is then
+copied by a self-cascode NMOS mirror and discharges a quasi-floating gate (fg) through a
 coupling capacitor, so every channel ramps at a rate set by its own current. The first channel whose fg
 reaches the trip point of its inverter latches through a small capacitor from its own feedback node. A
 global NAND then steers every channel's current to the supply, which freezes the losers above their trip
 point, and lifts every fg by about 90 mV, so a runner-up that was just behind moves away from its trip
-point. The controller precharges the core while the clock is low and registers the win bits on the
+point. Once lift has risen, the trip inverter's pull-up is cut in every channel that has not latched.
+The controller precharges the core while the clock is low and registers the win bits on the
 core's own strobe, decided.
 
 Unless a line says otherwise, the figures below come from ngspice on the extracted layout of the core
@@ -22,7 +25,7 @@ The core, wta8_core:
 
 | port | direction | level | notes |
 |---|---|---|---|
-| iin0 to iin7 | input | 0 to 2 uA, sunk | pin below 0.93 V at 2 uA |
+| iin0 to iin7 | input | 0 to 2 uA, sunk | pin 0.70 to 1.02 V at zero input and at most 1.22 V at 2 uA at the four corners (1.245 V at sf cold), up to 1 pF of line |
 | pre | input | logic | high: precharge, every current steered to vdd |
 | win0 to win7 | output | logic | one-hot, held until the next precharge |
 | decided | output | logic | rises about 4 ns after the first win bit |
@@ -49,6 +52,7 @@ The controller, wta8_ctrl (sky130_fd_sc_hd):
 | temperature | -40 to 125 C |
 | vpre | 1.0 to 1.4 V, through 1 kohm in every bench |
 | input current | 0 to 2 uA per channel, from sources of finite output impedance (100 Mohm with 100 fF in every bench) |
+| input line | up to 1 pF on every input, held in the input_step row at every corner |
 | clock | 1 MHz; 2 MHz is met at tt as a stretch row |
 
 Inputs must change at the falling clock edge and then hold until valid. Each input's line must settle
@@ -68,20 +72,37 @@ each of their corners.
 | function_typical, every channel wins in turn (errors) | 0 | 0 | | | | extracted |
 | resolution, 1.00 against 0.95 uA (errors) | 0 | 0 | | | | extracted |
 | resolution_mismatch, 1.00 against 0.92 uA (errors) | 0 | 0 | 0 | 0 | 0 | extracted, with the kit's mismatch |
-| decision_time, top input 1 uA (ns) | 450 | 245 | 360 | 160 | 413.5 | extracted |
+| decision_time, top input 1 uA (ns) | 450 | 242 | 357 | 157 | 404 | extracted |
 | hot_leakage, all inputs zero for 1 us (trips) | 0 | | | 0 | | extracted |
-| power, 1 MHz, inputs 0.9 to 1.1 uA (uW) | 40 | 36.7 | | | | extracted |
-| model_agreement, decision time (%) | 10 | 0.24 | 0.19 | 0.22 | 1.37 | model against extracted |
+| power, 1 MHz, inputs 0.9 to 1.1 uA (uW) | 40 | 31.2 | | | | extracted |
+| model_agreement, decision time (%) | 10 | 0.57 | 0.22 | 1.00 | 0.57 | model against extracted |
 | controller_bench (failures) | 0 | 0 | | | | Icarus, controller and model |
 | controller_slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.109 | | | | routed controller, OpenSTA |
 | controller_routed, routing DRC and antenna (violations) | 0 | 0 | | | | routed controller |
 | resolution_3pct, stretch, 1.00 against 0.97 uA (errors) | 0 | 1 | | | | extracted, with the kit's mismatch |
 | clock_2mhz, stretch, the pattern at 2 MHz (errors) | 0 | 0 | | | | extracted |
 
-The 3% stretch row gates nothing. One of its 16 seeds ends a window with two winners, and it stays in as
-a listed miss.
+The 3% stretch row gates nothing. Three of its 16 seeds end a window with two winners, and it stays in
+as a listed miss.
 
-The drawn core measures 568.3 x 147.2 um (0.084 mm2), with eight identical channels in one orientation
+The project's own rows hold the input line and the leakage. They are not the specification's, and
+once met they gate CI like the rest.
+
+| row | limit | tt | slow | fast | hot | source |
+|---|---|---|---|---|---|---|
+| input_step, steps behind 1 pF more on every input (errors) | 0 | 0 | 0 | 0 | 0 | extracted |
+| line_charge, charge lacking after a step from zero behind 1.1 pF (ns x I) | 3 | 1.17 | | | | schematic leaf cells |
+| line_charge_hot, stretch, the same at hot (ns x I) | 5 | | | | 6.04 | schematic leaf cells |
+| line_saturation, line buffer V_SD at 1 uA (mV) | at least 100 | 298 | 357 | 197 | 138 | schematic leaf cells |
+| line_headroom, pin under vdd - 0.35 V at 2 uA (mV) | at least 0 | | 52 | | | schematic leaf cells |
+| trickle_fast, mean trickle (nA) | 35 | | | 31.3 | | schematic leaf cells |
+| trickle_mismatch, sigma of the eight trickles against 1 uA (%, 16 seeds) | 0.3 | | | 0.064 | | schematic leaf cells, with the kit's mismatch |
+| off_leakage, worst off device on x, fg or iout against 1 uA (%) | 0.5 | | | 0.036 | 0.046 | schematic leaf cells |
+
+line_charge_hot is missed and listed in signoff/pending. The trickle that would meet it, about 25 nA at
+hot, would pass 35 nA at fast.
+
+The drawn core measures 624.2 x 170.9 um (0.107 mm2), with eight identical channels in one orientation
 and one 3 x 3 um MIM unit for every capacitor.
 
 ![drawn core](wta8_core.png)
@@ -128,6 +149,30 @@ At tt with the top input at 1.00 uA (extracted core, `make datasheet-sweeps`). T
 the decision 245 ns at every point. Mismatch is not included here, so these margins are what is left for
 it. The resolution_mismatch row holds 8% over 16 seeds at every corner, and the 3% stretch row misses in
 one seed of 16.
+
+## Dead-time budget
+
+A runner-up a fraction d below the winner is safe when d - t_dead / t_w exceeds about three times the
+crossing-time sigma between two channels, where t_w is the winner's ramp. Every channel integrates its
+input and the trickle, so in the ramp 1.00 against 0.92 uA is only 0.08 / (1 + I_t) apart, and the
+trickle's own mismatch joins the pair sigma. The mismatch budget is 1.6% between two channels (mirror
+0.85% a side, V_trip 1.7 mV, MIM under 0.1%), and the eight trickles spread by at most 0.064% of 1 uA
+(the trickle_mismatch row), which makes 1.603%.
+
+| figure | tt | slow | fast | hot |
+|---|---|---|---|---|
+| trickle I_t (nA, line bench) | 29.3 | 22.7 | 31.3 | 20.6 |
+| separation in the ramp, 1.00 against 0.92 uA (%) | 7.77 | 7.82 | 7.76 | 7.84 |
+| ramp at 1 uA, C_eff V_dif / (I + I_t) (ns, model bench) | 219.7 | 325.3 | 138.6 | 380.8 |
+| dead time the budget allows, (d - 3 sigma) t_w (ns) | 6.5 | 9.8 | 4.1 | 11.5 |
+| dead time at 1 uA (ns, decision deck, extracted) | 7.0 | 11.0 | 5.0 | 6.5 |
+| margin the budget leaves (ns) | -0.5 | -1.2 | -0.9 | 5.0 |
+| separation left at the runner-up's crossing, in pair sigmas | 2.86 | 2.77 | 2.59 | 3.83 |
+| runner-up margin, worst of 16 seeds (mV, resolution_mismatch) | 9.7 | 13.7 | 3.3 | 35.8 |
+
+The dead time the budget allows is about 1 ns short of the measured one at tt, slow and fast, so the 8%
+row holds 2.6 to 2.9 sigma there rather than three. All 16 seeds pass at every corner, and the least
+margin is at fast, where the ramp is shortest.
 
 ## Power
 
@@ -218,8 +263,9 @@ to valid at 1 uA against 0.8 uA, on a 1 MHz clock.
 
 The core has no feedback amplifier and no self-biased block, so it has no stability or start-up row. The
 only feedback is the latch through C2, which is meant to run away. The trip inverter's pull-up is a long
-pfet with its gate on a rail, so it needs no bias branch, and every current in a channel is its own
-input's.
+pfet with its gate on a rail, so it needs no bias branch. The trickle's one bias branch is a stack of long
+nfets with their gates at vdd into a pfet diode, which conducts as soon as the supply is up and has no
+loop. Besides its own input, every channel carries only that trickle.
 
 ## Controller
 
