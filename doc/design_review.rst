@@ -111,7 +111,7 @@ signoff/wta8.toml``. A case marked open is listed in ``signoff/pending``.
      - Blocks decision_time
      - A fourth locked corner, hot (ff, 1.62 V, 125 C, capacitors high, vpre 1.4 V). C_eff came down
        (C3 at 9 units and C1 at 74) and F got a stronger pull-up that is off during precharge. The
-       extracted core decides in 413.5 ns at hot.
+       extracted core decides in 404 ns at hot.
      - decision, pattern and mismatch at hot on the extracted core
    * - R10
      - At hot the winner's x and iout reached 0.40 V before its fg crossed V_trip, the mirror left
@@ -119,8 +119,9 @@ signoff/wta8.toml``. A case marked open is listed in ``signoff/pending``.
      - Costs margin on resolution and the model's agreement
      - C1 at 74 units keeps x higher at the crossing. The extracted core gives iout 0.60 V at the
        crossing at hot, 0.1 V or more above the mirror's 0.35 V compliance at every corner. The slope
-       still falls by about 6.6% at hot, because x drops below the integrating switch's source level
-       and iout then follows x, so the line's capacitance on iout joins C_x. The mirror's own current
+       still falls by about 3.6% at hot (6.6% before the x reset pfet was lengthened, R21), because x
+       drops below the integrating switch's source level and iout then follows x, so the capacitance
+       on iout joins C_x. The mirror's own current
        moves by under 1%.
      - every whole-circuit deck prints x_cross_v, iout_cross_v and droop_pct; known answers in
        ``tests/judge.tcl``
@@ -186,8 +187,8 @@ signoff/wta8.toml``. A case marked open is listed in ``signoff/pending``.
        eats the runner-up's margin.
      - Costs margin on resolution
      - F's pull-up is gated off during precharge, which paid for two L=2.25 pfets in place of two
-       L=10 within the power row (36.7 uW at tt). The extracted core shows an 8 ns dead time and
-       11.9 mV of margin in the 5% case at tt. Every attempt is recorded in ``doc/failures.rst``.
+       L=10 within the power row. The extracted core shows an 8.5 ns dead time and 10.4 mV of margin
+       in the 5% case at tt, with the line buffer's trickle in place. Every attempt is recorded in ``doc/failures.rst``.
      - resolution at tt on the extracted core; dead_ns and margin_mv in every whole-circuit deck
    * - R19
      - A template's summing line adds its capacitance to the input. A channel that steps from zero to

@@ -422,8 +422,8 @@ set fb_high [tcl::mathfunc::max {*}[lmap k {0 1 2 3} {set global_y(fb$k)}]]
 
 # channel
 # One column per channel: the trickle and the pull-up cut at the input pin, the line buffer beside the
-# mirror, steering switches, F and its chain, the buffer, and the MIM array above. fg is the array's bottom plate and comes down on m3 only, at the right
-# edge, to the fg devices at the right of the top row.
+# mirror, steering switches, F and its chain, the buffer, and the MIM array above. fg is the array's
+# bottom plate and comes down on m3 only, at the right edge, to the fg devices at the right of the top row.
 
 set channel_rows [list \
     [list \

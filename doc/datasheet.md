@@ -109,11 +109,11 @@ and one 3 x 3 um MIM unit for every capacitor.
 
 ## Decision time
 
-The time from the clock edge to valid follows the ramp, t = t_rel + C_eff V_dif / I + t_inh, where I is
-the top input. The points below are the extracted core and the lines are the model with its parameters
+The time from the clock edge to valid follows the ramp, t = t_rel + C_eff V_dif / (I + I_t) + t_inh,
+where I is the top input and I_t the trickle. The points below are the extracted core and the lines are the model with its parameters
 from the same corner. The sweep uses a 2 us clock so that the 0.5 uA points decide inside the window.
 With a 1 MHz clock the window closes 500 ns after the edge. By the model, the top input must then be at
-least 0.47 uA at tt, 0.70 uA at slow, 0.30 uA at fast and 0.83 uA at hot for a decision inside it.
+least 0.45 uA at tt, 0.69 uA at slow, 0.27 uA at fast and 0.79 uA at hot for a decision inside it.
 
 ![decision time against the top input](datasheet/decision_time.png)
 
@@ -122,11 +122,11 @@ and `doc/datasheet/model.csv` (the model bench at each corner).
 
 | top input (uA) | tt | slow | fast | hot |
 |---|---|---|---|---|
-| 0.5 | 470.5 (467.5) | 693.5 (690.6) | 305 (302.1) | 821.5 (818.4) |
-| 0.7 | 341.5 (339.4) | 502.5 (501.4) | 222 (220.1) | 586.5 (589.7) |
-| 1.0 | 245 (243.3) | 360 (359.5) | 160 (158.6) | 414 (418.2) |
-| 1.4 | 181 (179.2) | 265 (265.0) | 119 (117.6) | 300.5 (303.8) |
-| 2.0 | 133 (131.2) | 194 (194.0) | 88.5 (86.9) | 216.5 (218.1) |
+| 0.5 | 454 (451.2) | 675.5 (673.0) | 290 (287.5) | 775.5 (773.2) |
+| 0.7 | 334 (331.2) | 494.5 (492.0) | 215 (212.0) | 564.5 (561.3) |
+| 1.0 | 242 (239.5) | 357 (354.8) | 157 (154.3) | 404.5 (400.6) |
+| 1.4 | 180 (177.5) | 264 (262.6) | 118 (115.3) | 296.5 (292.7) |
+| 2.0 | 132.5 (130.7) | 194 (193.0) | 88 (85.8) | 215 (211.3) |
 
 Decision time in ns, extracted core on a 0.5 ns grid, with the model's figure in parentheses. The
 runner-up carries 0.8 of the top input and every point has a single, correct winner.
@@ -134,7 +134,7 @@ runner-up carries 0.8 of the top input and every point has a single, correct win
 ## Resolution
 
 The runner-up's margin is the lowest level of its fg above the trip point during the window. It grows by
-about 5.7 mV for every percent of separation at tt. Below about 3% the runner-up crosses V_trip before
+about 5.6 mV for every percent of separation at tt. Below about 3% the runner-up crosses V_trip before
 steering starts, and the lift step alone carries it back before its own inverter regenerates, which is
 why the 2% point still has no error.
 
@@ -142,13 +142,13 @@ why the 2% point still has no error.
 
 | runner-up below the top (%) | 2 | 3 | 4 | 5 | 6 | 8 | 10 |
 |---|---|---|---|---|---|---|---|
-| runner-up margin (mV) | -4.7 | 0.8 | 6.4 | 12.0 | 17.7 | 29.1 | 40.7 |
+| runner-up margin (mV) | -3.9 | 0.8 | 6.3 | 11.8 | 17.4 | 28.6 | 39.9 |
 | errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 At tt with the top input at 1.00 uA (extracted core, `make datasheet-sweeps`). The dead time is 7 ns and
-the decision 245 ns at every point. Mismatch is not included here, so these margins are what is left for
+the decision 242 ns at every point. Mismatch is not included here, so these margins are what is left for
 it. The resolution_mismatch row holds 8% over 16 seeds at every corner, and the 3% stretch row misses in
-one seed of 16.
+three seeds of 16.
 
 ## Dead-time budget
 
@@ -176,64 +176,82 @@ margin is at fast, where the ramp is shortest.
 
 ## Power
 
-The core supply carries the eight mirrored currents, the trip inverters' pull-ups until they trip, and
-the switching of the logic and of the winner's capacitors. The input current itself is excluded.
+The core supply carries the eight mirrored currents with their trickles, the trickles themselves and
+their bias branch, the trip inverters' pull-ups until the decision cuts every loser's, and the switching
+of the logic and of the winner's capacitors. The input current itself is excluded.
 
 ![core power against clock](datasheet/power_clock.png)
 
 | clock (MHz) | 0.5 | 1 | 2 |
 |---|---|---|---|
-| core power (uW) | 33.2 | 36.7 | 43.7 |
+| core power (uW) | 23.5 | 31.2 | 46.9 |
 
 At tt and 1.8 V with eight inputs from 0.90 to 1.10 uA (extracted core, `make datasheet-sweeps`). The
-limit of 40 uW applies at 1 MHz. At 2 MHz the pattern is still decided correctly (the clock_2mhz stretch
-row) but the core draws 43.7 uW.
+limit of 40 uW applies at 1 MHz. Before the pull-ups were cut the core drew 36.7 uW there. At 2 MHz the
+pattern is still decided correctly (the clock_2mhz stretch row) but the core draws 46.9 uW.
 
 ## Input timing
 
-A template's summing line adds its capacitance to the input, and the mirror's diode must charge it
-whenever the input changes. Inputs change at the falling clock edge, so the line has the 500 ns of
-precharge to settle. A channel that steps up from zero must first slew its line from cut-off to V_GS at
-1 uA, about 0.6 V, which takes C x 0.6 V / 1 uA, and only then settles. The table gives the largest
-capacitance added to every input, beside the benches' 100 fF, at which a channel stepping from zero to
-1 uA at the falling edge still beats a steady 0.95 uA.
+A template's summing line adds its capacitance to the input. Inputs change at the falling clock edge,
+so the line has the 500 ns of precharge to settle. The line buffer holds the pin one V_SG of its pfet
+above vss, so a step moves the pin only by the buffer's own change of V_SG, and the trickle keeps the
+buffer conducting at zero input, so the mirror's diode node g starts from the trickle's level.
+
+| figure | tt | slow | fast | hot |
+|---|---|---|---|---|
+| pin at zero input (V) | 0.925 | 1.023 | 0.780 | 0.699 |
+| pin at 1 uA (V) | 1.102 | 1.191 | 0.968 | 0.907 |
+| pin at 2 uA (V) | 1.135 | 1.218 | 1.013 | 0.968 |
+| buffer V_SD at 1 and 2 uA (mV) | 298, 217 | 357, 288 | 197, 102 | 138, 58 |
+| trickle (nA) | 29.3 | 22.7 | 31.3 | 20.6 |
+| mirrored charge lacking after a step from zero behind 1.1 pF (ns x I) | 1.17 | 0.30 | 3.70 | 6.04 |
+
+From the line bench (`benches/blocks/line.sp`, schematic leaf cells, in `signoff run`). At 2 uA the pin
+stays at least 52 mV under vdd - 0.35 V at slow and 25 mV at the sf cold crossing (doc/crossings.rst).
+At hot the buffer is in triode at 2 uA. Most of what a step still lacks when the window opens is g
+settling through the 0.5 pF of the mirror's gates, not the line.
+
+The table below gives the largest capacitance added to every input, beside the benches' 100 fF, at
+which a channel stepping from zero to 1 uA at the falling edge still beats a steady 0.95 uA.
 
 | corner | largest added capacitance | step's decision time | steady input's decision time | first loss |
 |---|---|---|---|---|
-| tt | 75 fF | 251.5 ns | 244.5 ns | 100 fF |
-| slow | 125 fF | 370 ns | 359.5 ns | 150 fF |
-| hot | 100 fF | 427.5 ns | 413 ns | 125 fF |
+| tt | 1.4 pF | 249.5 ns | 241 ns | 1.5 pF |
+| slow | 1.7 pF | 366.5 ns | 356 ns | 1.8 pF |
+| fast | 1.0 pF | 160 ns | 156 ns | 1.1 pF |
+| hot | 1.2 pF | 419 ns | 403.5 ns | 1.3 pF |
 
 The steady input's decision time is that of a steady 1 uA against 0.95 uA with the same capacitance
-added. At the first loss the two channels end the window together and no valid comes, and beyond it the
-steady 0.95 uA channel wins. With nothing added, the step decides 2 ns later than a steady input at tt
-and 3.5 ns later at hot.
+added. At the first loss no valid comes or the steady 0.95 uA channel wins. Before the line buffer the
+limit was 75 fF at tt, 125 fF at slow and 100 fF at hot. These come from `make datasheet-sweeps`
+(`benches/datasheet/input_settle.sp`, extracted core, 100 fF steps near the limit). The input_step row
+holds steps from zero, between nonzero levels and against a falling rival with 1 pF at every corner.
 
-These come from `make datasheet-sweeps` (`benches/datasheet/input_settle.sp`, extracted core, 25 fF
-steps near the limit). Where the application cannot keep its lines this light, a standing bias on each
-input, or an input held near V_GS during precharge, keeps the line from starting at cut-off.
+A line with zero input at power-up is charged by the trickle alone and needs tens of microseconds to
+reach its level. No warm-up holds the results back yet (design review R23).
 
 ## Noise
 
 ngspice has no periodic noise analysis, so the noise at the decision is an estimate from .noise. The
-mirror's output current noise is taken from a .noise run of the mirror cell at 1 uA (schematic) and
+mirror's output current noise is taken from a .noise run of the mirror cell at 1 uA (schematic, without
+the line buffer, whose trickle pfet adds noise that this estimate leaves out) and
 integrated over the ramp, its white part as S T / 2 and its flicker part through the integrate-and-dump
 window. The fg reset leaves kT/C on the whole fg capacitance. Each is turned into a crossing-time sigma
 at 1 uA, as a share of the ramp.
 
 | figure | tt | hot |
 |---|---|---|
-| ramp at 1 uA, clock edge to the fg crossing (extracted) | 227 ns | 393.5 ns |
+| ramp at 1 uA, clock edge to the fg crossing (extracted) | 224 ns | 384 ns |
 | mirror output noise at 1 kHz and 1 MHz | 1.64 and 0.61 pA/rtHz | 1.50 and 0.65 pA/rtHz |
 | flicker corner | 8.9 kHz | 5.6 kHz |
-| white charge over the ramp, and its crossing-time sigma | 0.197 fC, 0.087% | 0.285 fC, 0.072% |
-| flicker charge above 1 kHz, and its crossing-time sigma | 0.041 fC, 0.018% | 0.060 fC, 0.015% |
+| white charge over the ramp, and its crossing-time sigma | 0.196 fC, 0.088% | 0.281 fC, 0.073% |
+| flicker charge above 1 kHz, and its crossing-time sigma | 0.041 fC, 0.018% | 0.058 fC, 0.015% |
 | fg capacitance (MIM and extracted) | 1.93 pF | 2.25 pF |
 | fg reset kT/C, and its crossing-time sigma | 46.3 uV, 0.009% | 49.4 uV, 0.006% |
-| one channel, root sum of squares | 0.089% | 0.074% |
-| between two channels | 0.126% | 0.105% |
+| one channel, root sum of squares | 0.090% | 0.075% |
+| between two channels | 0.127% | 0.106% |
 
-The mirror is held at the winner's iout level at its crossing (0.957 V at tt, 0.607 V at hot). These
+The mirror is held at the winner's iout level at its crossing (0.956 V at tt, 0.606 V at hot). These
 come from `make datasheet-sweeps` (`benches/datasheet/mirror_noise.sp` and
 `scripts/noise_estimate.tcl`). They leave out flicker noise below 1 kHz, which moves a channel's current as a slow drift, much as
 mismatch does, and the x reset's kT/C. Beside them, the separation to resolve is 5% and the design budget for mismatch between two
@@ -244,16 +262,17 @@ below the mismatch budget, so mismatch sets the resolution.
 
 ## Model
 
-`rtl/wta8_model.sv` is the timed real-number model. Its parameters come from a deck on the extracted core
-at each corner, with one channel at 0.5 uA and another 3% below it, and it is compared on the 1 uA
-decision case, which no parameter comes from.
+`rtl/wta8_model.sv` is the timed real-number model. Its parameters come from decks on the extracted core
+at each corner, with one channel at 0.5 uA and then at 0.25 uA and another 3% below it, so that C_eff and
+the trickle I_t come from two slopes. It is compared on the 1 uA decision case, which no parameter comes
+from. The fitted I_t is the trickle less what the benches' 100 Mohm source resistance takes from each pin.
 
-| corner | C_eff (fF) | V_dif (V) | V_trip (V) | t_rel (ns) | t_inh (ns) | t_dead (ns) | model (ns) | extracted (ns) | error (%) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 401.4 | 0.559 | 0.663 | 4.74 | 14.35 | 5.48 | 243.3 | 243.9 | 0.24 |
-| slow | 453.8 | 0.729 | 0.689 | 6.70 | 21.81 | 9.25 | 359.5 | 358.9 | 0.19 |
-| fast | 361.9 | 0.396 | 0.632 | 3.91 | 11.24 | 3.57 | 158.6 | 159.0 | 0.22 |
-| hot | 475.2 | 0.842 | 0.578 | 4.87 | 13.10 | 2.31 | 418.2 | 412.5 | 1.37 |
+| corner | C_eff (fF) | I_t (nA) | V_dif (V) | V_trip (V) | t_rel (ns) | t_inh (ns) | t_dead (ns) | model (ns) | extracted (ns) | error (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 401.7 | 18.8 | 0.557 | 0.663 | 5.17 | 14.61 | 6.18 | 239.5 | 240.8 | 0.57 |
+| slow | 451.9 | 11.1 | 0.728 | 0.689 | 7.36 | 22.13 | 10.32 | 354.8 | 355.5 | 0.22 |
+| fast | 357.8 | 20.4 | 0.395 | 0.632 | 4.24 | 11.54 | 4.18 | 154.4 | 155.9 | 1.00 |
+| hot | 456.3 | 11.1 | 0.844 | 0.578 | 5.33 | 14.52 | 4.14 | 400.7 | 403.0 | 0.57 |
 
 From the model bench (`scripts/model_bench.tcl`, run by `signoff run` at each corner and collected
 into `doc/datasheet/model.csv` by `make datasheet-sweeps`). The decision times are from the clock edge
