@@ -492,5 +492,6 @@ row.
 | line_saturation at the fs hot crossing | the buffer has 70 mV of V_SD at 1 uA (fs, 1.62 V, 125 C), under its 0.1 V; input_step still has no error there, with a runner-up margin of -10.5 mV rescued by the lift step (doc/crossings.rst) |
 | warm_up | the power-up warm-up of design review R23, not built yet |
 
-A whole `.ci/run` on a clean clone took 6 minutes 1 second on 8 cores (`make test` 361 s, of which the
-spec rows of signoff/wta8.toml took 270 s and its three faults 53 s).
+A whole `.ci/run` on a clean clone took 11 minutes on 8 cores (`make test` 660 s, of which the spec
+rows of signoff/wta8.toml took 461 s and its four faults 136 s). The input_step deck at four corners and
+the model bench's second parameter deck account for most of the growth from 6 minutes.
