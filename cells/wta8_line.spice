@@ -8,7 +8,7 @@
 XB g vss iin vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * trickle from vdd into the pin
-* keeps the buffer conducting at zero input; about 20 nA at hot, 32 nA at fast.
+* keeps the buffer conducting at zero input; about 21 nA at hot, 31 nA at fast.
 * 16 um2: trickle mismatch far under 0.3% of 1 uA
 XT iin tbias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends wta8_line

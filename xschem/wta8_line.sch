@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 320 -410 0 1 {name=lts lab=vdd}
 C {devices/lab_pin.sym} 320 -310 0 1 {name=ltd lab=iin}
 C {devices/lab_pin.sym} 340 -360 0 1 {name=ltb lab=vdd}
 T {keeps the buffer conducting at zero input;
-about 20 nA at hot, 32 nA at fast.
+about 21 nA at hot, 31 nA at fast.
 16 um2: trickle mismatch far under 0.3% of 1 uA} 440 -400 0 0 0.3 0.3 {}
 
 T {common-gate buffer, gate at vss} 240 -260 0 0 0.4 0.4 {}
