@@ -1,7 +1,7 @@
 # wta8_core layout, drawn from Magic's sky130 device generators and straight wires
 
-# Sizes are those of cells/wta8_qfg.spice and cells/wta8_trip.spice, whose comments give the reasons;
-# LVS holds the drawn cells to them.
+# Sizes are those of the cells under cells/ (the line buffer and bias, mirror, steering, QFG cell, trip
+# cell, buffer, NAND and strobe), whose comments give the reasons; LVS holds the drawn cells to them.
 
 # unit counts of the 3 x 3 um MIM unit
 set units_c1 74   ;# C1, x to fg: keeps the winner's iout clear of the mirror's compliance at hot
