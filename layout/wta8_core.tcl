@@ -443,8 +443,8 @@ set channel_rows [list \
         {M2 n 8 1 g g in_mid vss} \
         {M4 n 8 1 iout g out_mid vss}] \
     [list \
-        {S1 n 0.42 0.3 x gate_integrate iout vss} \
-        {S2 n 0.42 0.3 vdd gate_away iout vss} \
+        {S1 n 0.42 1 x gate_integrate iout vss} \
+        {S2 n 0.42 1 vdd gate_away iout vss} \
         {RX p 1 0.5 x rst_b vdd vdd} \
         {N3 n 2 0.15 fb out_buf vss vss} \
         {P3 p 1 0.15 fb out_buf vdd vdd} \

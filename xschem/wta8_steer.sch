@@ -8,10 +8,11 @@ E {}
 T {wta8_steer: current steering switches} 40 -560 0 0 0.5 0.5 {}
 T {Both switches carry the same current at the same gate voltage, so iout keeps its level when
 the current moves between them. What is left is their threshold mismatch, which shares charge
-between iout and x at the start of integration; L = 0.3 halves it against minimum length.} 40 -520 0 0 0.3 0.3 {}
+between iout and x at the start of integration. At L 1 that is about 0.16% of 1 uA at tt, against
+0.41% at L 0.3, for about 20 fF more on each steering line.} 40 -520 0 0 0.3 0.3 {}
 T {integrate} 260 -380 0 0 0.4 0.4 {}
 T {steer away} 760 -380 0 0 0.4 0.4 {}
-T {small: injection on x under 1 mV} 440 -250 0 0 0.3 0.3 {}
+T {small: injection on a loser's x about 1.7 mV} 440 -250 0 0 0.3 0.3 {}
 T {as the integrate switch} 940 -250 0 0 0.3 0.3 {}
 N 320 -260 320 -280 {lab=x}
 N 320 -200 320 -140 {lab=iout}
@@ -28,7 +29,7 @@ C {devices/ipin.sym} 60 -260 0 0 {name=p5 lab=steer_b}
 C {devices/iopin.sym} 60 -60 0 0 {name=p6 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -230 0 0 {name=M1
 W=0.42
-L=0.3
+L=1
 nf=1
 mult=1
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -41,7 +42,7 @@ C {devices/lab_pin.sym} 570 -140 0 1 {name=l3 lab=iout}
 C {devices/lab_pin.sym} 340 -230 0 1 {name=l4 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -230 0 0 {name=M2
 W=0.42
-L=0.3
+L=1
 nf=1
 mult=1
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
