@@ -400,13 +400,17 @@ proc dummy {x y} {
 # steer and steer_b lie nearest the channels, well apart, because the dead time is their charging.
 # tbias lies between the rails, away from every switching line. lift runs along the top of the arrays
 # to C_lift and along the bottom to the pull-up cuts, joined by the NAND's riser.
+# The trickle pfets stand in a strip under the global lines, beside the input pins, so each gate meets
+# the tbias line from below. Taken up to the channel, tbias crossed every switching line and the steering
+# risers, and the window's edges kicked it by 15 mV.
+set strip_top 4.6
 set global_lines {
     vss 0 tbias 1.6 vdd 1.6 decided 1.6 pre 1.6
     win0 1.6 win1 1.6 win2 1.6 win3 1.6 win4 1.6 win5 1.6 win6 1.6 win7 1.6
     fb0 2.4 vpre 2.4 fb1 2.4 rst 2.4 fb2 2.4 rst_b 2.4 fb3 2.4 lift 2.4
     steer_b 4.0 steer 8.0}
 set global_nets {}
-set gy 0.8
+set gy $strip_top
 foreach {net pitch} $global_lines {
     set gy [expr {$gy + $pitch}]
     set global_y($net) $gy
@@ -427,7 +431,6 @@ set fb_high [tcl::mathfunc::max {*}[lmap k {0 1 2 3} {set global_y(fb$k)}]]
 
 set channel_rows [list \
     [list \
-        {T p 1 16 iin tbias vdd vdd} \
         {CN1 n 0.42 0.15 cut_b rst vss vss} \
         {CN2 n 0.42 0.15 cut_b lift cut_stack vss} \
         {CN3 n 0.42 0.15 cut_stack fb vss vss} \
@@ -589,13 +592,35 @@ set reach [dict create \
     vpre [list $global_y(vpre)] \
     rst [list $global_y(rst)] \
     rst_b [list $global_y(rst_b)] \
-    tbias [list $global_y(tbias)] \
     lift [list $global_y(lift)]]
 build_risers 9.0 [expr {[tcl::mathfunc::min {*}$fg_xs] - 1.5}] $fixed $reach {gate_away gate_integrate}
 foreach net {vss vdd vpre rst rst_b lift} {
     via v3 $riser_x($net) $global_y($net)
 }
 via v3 $vss_x $exit_y
+
+# trickle pfet in the strip, its drain just right of the iin riser
+set trickle {T p 1 16 iin tbias vdd vdd}
+lassign [mos_half p 1 16] trickle_half_x trickle_half_y
+set trickle_yc [expr {$strip_top - 0.8 - $trickle_half_y}]
+set trickle_xc [expr {$riser_x(iin) + 1.0 + 8.145}]
+set pins [mos $trickle $trickle_xc $trickle_yc]
+lassign [dict get $pins d] drain_x drain_y
+set stub_y [expr {$drain_y + 0.6}]
+via v1 $drain_x $drain_y
+wire m2 0.2 $drain_x $drain_y $drain_x $stub_y
+via v2 $drain_x $stub_y
+wire m3 0.4 $riser_x(iin) $stub_y $drain_x $stub_y
+via v3 $riser_x(iin) $stub_y
+foreach term {g s b} net {tbias vdd vdd} {
+    lassign [dict get $pins $term] px py_low py_high
+    set py [expr {$term eq "s" ? $py_low : $py_high}]
+    if {$term eq "b"} { via mcon $px $py }
+    via v1 $px $py
+    wire m2 0.2 $px $py $px $global_y($net)
+    via v2 $px $global_y($net)
+}
+set riser_x(tbias) [lindex [dict get $pins g] 0]
 array set channel_x [array get riser_x]
 set tracks_iout $tracks(1,iout)
 set tracks_g $tracks(1,g)
@@ -626,8 +651,8 @@ label_at out li {*}$cluster_out 0.17 0.3
 save wta8_trip
 gds write wta8_trip.gds
 
-# NAND and strobe
-# Both stand right of the row, over the global lines, and reach them through their own risers.
+# NAND, strobe and bias blocks
+# Each block stands over the global lines and reaches them through its own risers.
 
 proc logic_block {cell rows globals {upward {}} {apart {}}} {
     global tracks up riser_x global_top global_y block_riser
@@ -747,7 +772,7 @@ set track_pitch [expr {$track_pitch / 2}]
 set riser_pitch [expr {$riser_pitch / 2}]
 set strobe_w [logic_block wta8_strobe_block $strobe_rows {win0 win1 win2 win3 win4 win5 win6 win7 decided vdd vss}]
 
-# trickle bias, beside the NAND
+# trickle bias, at the right end beyond the strobe, where only the supply lines, pre and decided reach its riser
 set bias_rows [list \
     [list \
         {D p 12 4 tbias tbias vdd vdd} \
@@ -758,7 +783,9 @@ set bias_rows [list \
         {L4 n 0.42 19 stack3 vdd stack4 vss}] \
     [list \
         {L5 n 0.42 19 stack4 vdd stack5 vss} \
-        {L6 n 0.42 19 stack5 vdd vss vss}]]
+        {L6 n 0.42 19 stack5 vdd vss vss}] \
+    [list \
+        {DC p 8 8 vdd tbias vdd vdd}]]
 set bias_w [logic_block wta8_bias_block $bias_rows {tbias vdd vss}]
 
 # core
@@ -770,12 +797,11 @@ proc place {cell name x} {
     identify $name
 }
 
-# two groups of four channels, each with its own dummy ring, and the NAND and the bias between them
+# two groups of four channels, each with its own dummy ring, and the NAND between them
 set group_w [expr {4 * $channel_w}]
 set nand_x [expr {$row_x0 + $group_w + $array_x0 + 4.5}]
-set bias_x [expr {$nand_x + $nand_w + 4.5}]
 set group_x(0) $row_x0
-set group_x(1) [expr {$bias_x + $bias_w + 4.5 - $array_x0 + 6.1}]
+set group_x(1) [expr {$nand_x + $nand_w + 4.5 - $array_x0 + 6.1}]
 proc channel_at {k} {
     global group_x channel_w
     expr {$group_x([expr {$k / 4}]) + ($k % 4) * $channel_w}
@@ -790,7 +816,6 @@ for {set k 0} {$k < 8} {incr k} {
     set steer_line(away) steer
     via v3 [expr {$x + $channel_x(gate_integrate)}] $global_y($steer_line(integrate))
     via v3 [expr {$x + $channel_x(gate_away)}] $global_y($steer_line(away))
-    via v3 [expr {$x + $channel_x(tbias)}] $global_y(tbias)
     via v3 [expr {$x + $channel_x(fb)}] $global_y(fb$k)
     via v3 [expr {$x + $channel_x(win)}] $global_y(win$k)
 
@@ -817,12 +842,13 @@ foreach g {0 1} {
 }
 set row_end [expr {$group_x(1) + $group_w + $array_x0}]
 
-# NAND and strobe
+# NAND, bias and strobe
 set strobe_x [expr {$row_end + 4.5}]
+set bias_x [expr {$strobe_x + $strobe_w + 4.5}]
 place wta8_nand_block xnand $nand_x
 place wta8_bias_block xbias $bias_x
 place wta8_strobe_block xstrobe $strobe_x
-set core_w [expr {$strobe_x + $strobe_w + 0.5}]
+set core_w [expr {$bias_x + $bias_w + 0.5}]
 
 # global lines and ports
 # Each line runs only as far as its last tap. Ports are labelled at the left end of their line.

@@ -30,6 +30,23 @@ C {devices/lab_pin.sym} 320 -1030 0 1 {name=ldd lab=tbias}
 C {devices/lab_pin.sym} 340 -1100 0 1 {name=ldb lab=vdd}
 T {pfet diode, W/L 3 against the trickle's 1/16} 440 -1120 0 0 0.3 0.3 {}
 
+C {sky130_fd_pr/pfet_01v8.sym} 900 -1100 0 0 {name=DC
+W=8
+L=8
+nf=1
+mult=1
+ad=2.32 as=2.32 pd=16.58 ps=16.58
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 880 -1100 0 0 {name=ldcg lab=tbias}
+C {devices/lab_pin.sym} 920 -1130 0 1 {name=ldcs lab=vdd}
+C {devices/lab_pin.sym} 920 -1070 0 1 {name=ldcd lab=vdd}
+N 920 -1100 940 -1100 {lab=vdd}
+C {devices/lab_pin.sym} 940 -1100 0 1 {name=ldcb lab=vdd}
+T {decoupling to vdd: about 0.4 pF of gate beside the 1 pF
+of trickle gates, so the trickle's V_SG holds through supply steps} 1040 -1120 0 0 0.3 0.3 {}
+
 T {114 um of nfet: about 0.45 uA at tt. L 19 each,
 the longest length that converges at ss, -40 C.} 440 -580 0 0 0.3 0.3 {}
 
