@@ -81,3 +81,5 @@ Xprobe ramp probe_out probe_out_b 0 vdd_probe 0 wta8_trip
 .save v(xdut.xch4.iout) v(xdut.xch5.iout) v(xdut.xch6.iout) v(xdut.xch7.iout)
 .save v(xdut.xch0.xqfg.out) v(xdut.xch1.xqfg.out) v(xdut.xch2.xqfg.out) v(xdut.xch3.xqfg.out)
 .save v(xdut.xch4.xqfg.out) v(xdut.xch5.xqfg.out) v(xdut.xch6.xqfg.out) v(xdut.xch7.xqfg.out)
+.save v(xdut.xch0.xqfg.out_buf) v(xdut.xch1.xqfg.out_buf) v(xdut.xch2.xqfg.out_buf) v(xdut.xch3.xqfg.out_buf)
+.save v(xdut.xch4.xqfg.out_buf) v(xdut.xch5.xqfg.out_buf) v(xdut.xch6.xqfg.out_buf) v(xdut.xch7.xqfg.out_buf)

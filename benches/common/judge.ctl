@@ -36,6 +36,7 @@ let x_cross_v = 9
 let iout_cross_v = 9
 let droop_pct = -999
 let runner_out_v = -9
+let runner_out_buf_v = -9
 let out_margin_mv = 9999
 let lift_step_mv = 9999
 let w = 0
@@ -191,6 +192,19 @@ while w lt nwin
       let out_margin_mv = out_margin
     end
 
+* runner-up's out_buf, the race figure
+    let k = 0
+    foreach net xdut.xch0.xqfg.out_buf xdut.xch1.xqfg.out_buf xdut.xch2.xqfg.out_buf xdut.xch3.xqfg.out_buf xdut.xch4.xqfg.out_buf xdut.xch5.xqfg.out_buf xdut.xch6.xqfg.out_buf xdut.xch7.xqfg.out_buf
+      if k eq rival
+        let rival_out_buf = v($net)
+      end
+      let k = k + 1
+    end
+    let rival_out_buf_max = vecmax(rival_out_buf[i_settle,i_end])
+    if rival_out_buf_max gt runner_out_buf_v
+      let runner_out_buf_v = rival_out_buf_max
+    end
+
 * lift step on the runner-up's fg, across lift's rising edge
     let lift_window = v(xdut.lift)[i_settle,i_end]
     let n_lift_low = mean(lift_window lt vlift_low) * length(lift_window)
@@ -225,4 +239,5 @@ echo "droop_pct = $&droop_pct"
 echo "chain_switch_v = $&chain_switch_v"
 echo "runner_out_v = $&runner_out_v"
 echo "out_margin_mv = $&out_margin_mv"
+echo "runner_out_buf_v = $&runner_out_buf_v"
 echo "lift_step_mv = $&lift_step_mv"

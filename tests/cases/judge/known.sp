@@ -4,8 +4,8 @@
 * Channel 5 is window 0.
 * At the last step above trip channel 5 has x 0.504 V and iout 0.600 V, and its fg slope falls 15.6%
 * from the first quarter of the ramp to the last; channel 2 has x 0.552 V, iout 0.744 V and 12.5%.
-* The runner-ups' F outputs peak at 0.30 and 0.45 V against a chain level of 0.700 V, and lift moves
-* their fg by 76 and 38 mV.
+* The runner-ups' F outputs peak at 0.30 and 0.45 V against a chain level of 0.700 V, their out_buf at
+* 0.05 and 0.11 V, and lift moves their fg by 76 and 38 mV.
 .include stub.spice
 
 .subckt core_stub
@@ -14,10 +14,10 @@ Xlift lift lift_stub l1=0.7402u l2=1.7402u
 Xch0 channel_stub
 Xch1 channel_stub
 Xch2 channel_stub a2=0.6 b2=0.3 c2=1.74u t2=1.62u m2=0.88 x2=0.5 i2=0.7
-Xch3 channel_stub a1=0.62 b1=0.70 c1=0.74u o1=0.3
+Xch3 channel_stub a1=0.62 b1=0.70 c1=0.74u o1=0.3 u1=0.05
 Xch4 channel_stub
 Xch5 channel_stub a1=0.6 b1=0.25 c1=0.74u t1=0.63u m1=0.85 x1=0.45 i1=0.55
-Xch6 channel_stub a2=0.635 b2=0.675 c2=1.74u o2=0.45
+Xch6 channel_stub a2=0.635 b2=0.675 c2=1.74u o2=0.45 u2=0.11
 Xch7 channel_stub
 .ends
 Xdut core_stub

@@ -4,8 +4,8 @@
 * Channel 2 is window 0.
 * At the last step above trip channel 5 has x 0.504 V and iout 0.600 V, and its fg slope falls 15.6%
 * from the first quarter of the ramp to the last; channel 2 has x 0.552 V, iout 0.744 V and 12.5%.
-* The runner-ups' F outputs peak at 0.30 and 0.45 V against a chain level of 0.700 V, and lift moves
-* their fg by 76 and 38 mV.
+* The runner-ups' F outputs peak at 0.30 and 0.45 V against a chain level of 0.700 V, their out_buf at
+* 0.05 and 0.11 V, and lift moves their fg by 76 and 38 mV.
 .include stub.spice
 
 .subckt core_stub
@@ -14,10 +14,10 @@ Xlift lift lift_stub l1=0.7402u l2=1.7402u
 Xch0 channel_stub
 Xch1 channel_stub
 Xch2 channel_stub a1=0.6 b1=0.3 c1=0.74u t1=0.62u m1=0.88 x1=0.5 i1=0.7
-Xch3 channel_stub a2=0.62 b2=0.70 c2=1.74u o2=0.3
+Xch3 channel_stub a2=0.62 b2=0.70 c2=1.74u o2=0.3 u2=0.05
 Xch4 channel_stub
 Xch5 channel_stub a2=0.6 b2=0.25 c2=1.74u t2=1.63u m2=0.85 x2=0.45 i2=0.55
-Xch6 channel_stub a1=0.635 b1=0.675 c1=0.74u o1=0.45
+Xch6 channel_stub a1=0.635 b1=0.675 c1=0.74u o1=0.45 u1=0.11
 Xch7 channel_stub
 .ends
 Xdut core_stub
