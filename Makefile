@@ -10,9 +10,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 SCHEMATICS := wta8_mirror wta8_steer wta8_qfg wta8_trip wta8_nand wta8_buffer wta8_strobe wta8_line wta8_bias
 
-.PHONY: all cosim layout layout-caps layout-png lint demo test test-judge test-line test-caps test-xschem test-model \
-	test-controller test-flow test-noise test-datasheet test-leakage xschem-check sim crossings controller-bench flow \
-	leakage-table datasheet-sweeps datasheet clean
+.PHONY: all cosim layout layout-caps layout-png lint demo test test-judge test-near-tie test-line test-caps test-xschem \
+	test-model test-controller test-flow test-noise test-datasheet test-leakage xschem-check sim crossings \
+	controller-bench flow leakage-table datasheet-sweeps datasheet clean
 
 all: cosim
 
@@ -75,6 +75,10 @@ datasheet:
 test-judge:
 	tclsh tests/judge.tcl
 
+# the near-tie reading against waveforms with known answers
+test-near-tie:
+	tclsh tests/near_tie.tcl
+
 # the input_step deck's line figures against waveforms with known answers
 test-line:
 	tclsh tests/line.tcl
@@ -123,8 +127,8 @@ leakage-table:
 test-leakage:
 	tclsh tests/leakage_table.tcl
 
-test: cosim layout lint test-judge test-line test-caps test-model test-controller test-flow test-noise test-datasheet \
-	test-leakage layout-caps test-xschem xschem-check leakage-table
+test: cosim layout lint test-judge test-near-tie test-line test-caps test-model test-controller test-flow test-noise \
+	test-datasheet test-leakage layout-caps test-xschem xschem-check leakage-table
 	tclsh scripts/signoff_all.tcl $(CONFIGS)
 
 clean:

@@ -209,3 +209,12 @@ Neighbouring fb lines
   10 mV. vpre, rst and rst_b now lie between the fb lines, and the NAND's tracks and risers take twice
   the usual pitch. The coupling is now 3 to 4.5 fF, and the margins at tt are 7.0, 7.3 and 4.6 mV
   in the falling, stepping and rising windows (``signoff sim signoff/wta8.toml input_step``).
+
+A window lost in a co-simulated run
+  The first run of the near_tie deck at fast, made beside its tt run (``signoff sim signoff/wta8.toml
+  near_tie --corner tt,fast -j 2``), ended window 0 with no win bit high and no multi flag, and the
+  rival's out_buf never left its resting level, which points to a window in which the core never
+  integrated. Three later runs of the same deck and extracted netlist, two of them beside a tt run,
+  gave a flagged tie there and about 700 more time steps. The cause was not found, and that run kept no
+  waveforms. The deck counts such a window as an error, so a repeat should be rerun with its waveforms
+  written.
