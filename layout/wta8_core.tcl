@@ -612,13 +612,14 @@ wire m2 0.2 $drain_x $drain_y $drain_x $stub_y
 via v2 $drain_x $stub_y
 wire m3 0.4 $riser_x(iin) $stub_y $drain_x $stub_y
 via v3 $riser_x(iin) $stub_y
-foreach term {g s b} net {tbias vdd vdd} {
+# The gate's m2 line runs on under the vdd line, and each channel takes its via to tbias at the core.
+foreach term {g s b} {
     lassign [dict get $pins $term] px py_low py_high
     set py [expr {$term eq "s" ? $py_low : $py_high}]
     if {$term eq "b"} { via mcon $px $py }
     via v1 $px $py
-    wire m2 0.2 $px $py $px $global_y($net)
-    via v2 $px $global_y($net)
+    wire m2 0.2 $px $py $px $global_y(vdd)
+    if {$term ne "g"} { via v2 $px $global_y(vdd) }
 }
 set riser_x(tbias) [lindex [dict get $pins g] 0]
 array set channel_x [array get riser_x]
@@ -816,6 +817,7 @@ for {set k 0} {$k < 8} {incr k} {
     set steer_line(away) steer
     via v3 [expr {$x + $channel_x(gate_integrate)}] $global_y($steer_line(integrate))
     via v3 [expr {$x + $channel_x(gate_away)}] $global_y($steer_line(away))
+    via v2 [expr {$x + $channel_x(tbias)}] $global_y(tbias)
     via v3 [expr {$x + $channel_x(fb)}] $global_y(fb$k)
     via v3 [expr {$x + $channel_x(win)}] $global_y(win$k)
 
