@@ -11,8 +11,8 @@ CORNER  ?= tt
 SCHEMATICS := wta8_mirror wta8_steer wta8_qfg wta8_trip wta8_nand wta8_buffer wta8_strobe wta8_line wta8_bias
 
 .PHONY: all cosim layout layout-caps layout-png lint demo test test-judge test-line test-caps test-xschem test-model \
-	test-controller test-flow test-noise test-datasheet test-leakage xschem-check sim crossings controller-bench flow \
-	leakage-table datasheet-sweeps datasheet clean
+	test-controller test-flow test-noise test-datasheet test-leakage test-offset xschem-check sim crossings controller-bench \
+	flow leakage-table offset-budget datasheet-sweeps datasheet clean
 
 all: cosim
 
@@ -123,8 +123,21 @@ leakage-table:
 test-leakage:
 	tclsh tests/leakage_table.tcl
 
+# one channel's offset sigma, group by group, at tt and fast on the schematic leaf cells, outside CI
+# (about 9 minutes). The bench runs its own decks two at a time, so signoff takes one corner at a time.
+# OFFSET_CSV=doc/datasheet/NAME.csv saves the table.
+OFFSET_RUNS := $(BUILD)/offset_budget/spec/offset_budget
+offset-budget:
+	signoff sim signoff/wta8.toml offset_budget --corner tt,fast --schematic -j 1 --out $(BUILD)/offset_budget
+	tclsh scripts/offset_table.tcl $(if $(OFFSET_CSV),-csv $(OFFSET_CSV)) \
+		tt=$(OFFSET_RUNS)/tt/command.log fast=$(OFFSET_RUNS)/fast/command.log
+
+# the offset budget's switching, reading and spread against stand-ins of known answer
+test-offset:
+	tclsh tests/offset_budget.tcl
+
 test: cosim layout lint test-judge test-line test-caps test-model test-controller test-flow test-noise test-datasheet \
-	test-leakage layout-caps test-xschem xschem-check leakage-table
+	test-leakage test-offset layout-caps test-xschem xschem-check leakage-table
 	tclsh scripts/signoff_all.tcl $(CONFIGS)
 
 clean:
