@@ -10,8 +10,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 SCHEMATICS := wta8_mirror wta8_steer wta8_qfg wta8_trip wta8_nand wta8_buffer wta8_strobe wta8_line wta8_bias
 
-.PHONY: all cosim layout layout-caps layout-png lint demo test test-judge test-line test-caps test-xschem test-model \
-	test-controller test-flow test-noise test-datasheet test-leakage xschem-check sim crossings controller-bench flow \
+.PHONY: all cosim layout layout-caps layout-png lint demo test test-judge test-line test-dead-time test-caps test-xschem \
+	test-model test-controller test-flow test-noise test-datasheet test-leakage xschem-check sim crossings controller-bench flow \
 	leakage-table datasheet-sweeps datasheet clean
 
 all: cosim
@@ -79,6 +79,10 @@ test-judge:
 test-line:
 	tclsh tests/line.tcl
 
+# the dead_time deck's step times against waveforms with known answers
+test-dead-time:
+	tclsh tests/dead_time.tcl
+
 # drawn schematics against the SPICE cells, netlisted by xschem and compared by netgen
 xschem-check:
 	tclsh scripts/xschem_check.tcl $(SCHEMATICS)
@@ -123,7 +127,7 @@ leakage-table:
 test-leakage:
 	tclsh tests/leakage_table.tcl
 
-test: cosim layout lint test-judge test-line test-caps test-model test-controller test-flow test-noise test-datasheet \
+test: cosim layout lint test-judge test-line test-dead-time test-caps test-model test-controller test-flow test-noise test-datasheet \
 	test-leakage layout-caps test-xschem xschem-check leakage-table
 	tclsh scripts/signoff_all.tcl $(CONFIGS)
 
