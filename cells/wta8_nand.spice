@@ -4,14 +4,14 @@
 * Every pfet is drawn at L=0.18 or longer. At L=0.15 an ff pfet leaks about 0.2 uA/um at 125 C.
 
 * channels 0 to 3 fired
-* W 1: fired carries about 40 fF of wiring, and fb already 140 fF
-XM1 fired_low fb0 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* W 1: fired carries about 40 fF of wiring, and fb already 140 fF
-XM2 fired_low fb1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* W 1: fired carries about 40 fF of wiring, and fb already 140 fF
-XM3 fired_low fb2 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* W 1: fired carries about 40 fF of wiring, and fb already 140 fF
-XM4 fired_low fb3 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W 2: fired carries about 40 fF of wiring, and fb already 140 fF
+XM1 fired_low fb0 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* W 2: fired carries about 40 fF of wiring, and fb already 140 fF
+XM2 fired_low fb1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* W 2: fired carries about 40 fF of wiring, and fb already 140 fF
+XM3 fired_low fb2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* W 2: fired carries about 40 fF of wiring, and fb already 140 fF
+XM4 fired_low fb3 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * minimum: fb load, slow edge only at precharge
 XM5 fired_low fb0 stack_low1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum: fb load, slow edge only at precharge
@@ -22,14 +22,14 @@ XM7 stack_low2 fb2 stack_low3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.121
 XM8 stack_low3 fb3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * channels 4 to 7 fired
-* W 1: fired carries about 40 fF of wiring, and fb already 140 fF
-XM9 fired_high fb4 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* W 1: fired carries about 40 fF of wiring, and fb already 140 fF
-XM10 fired_high fb5 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* W 1: fired carries about 40 fF of wiring, and fb already 140 fF
-XM11 fired_high fb6 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* W 1: fired carries about 40 fF of wiring, and fb already 140 fF
-XM12 fired_high fb7 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W 2: fired carries about 40 fF of wiring, and fb already 140 fF
+XM9 fired_high fb4 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* W 2: fired carries about 40 fF of wiring, and fb already 140 fF
+XM10 fired_high fb5 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* W 2: fired carries about 40 fF of wiring, and fb already 140 fF
+XM11 fired_high fb6 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* W 2: fired carries about 40 fF of wiring, and fb already 140 fF
+XM12 fired_high fb7 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * minimum: fb load, slow edge only at precharge
 XM13 fired_high fb4 stack_high1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum: fb load, slow edge only at precharge
@@ -87,7 +87,7 @@ XM33 steer pre_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.18 ad=0.58 as=0.58 pd=4
 * matches the other pull-ups
 XM34 steer pre_late_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * critical rise after a fired channel: 140 fF of line and eight switch gates
-XM35 steer waiting vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM35 steer waiting vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * three in series, falls only at release
 XM36 steer pre_b steer_stack1 vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * three in series, falls only at release
@@ -99,6 +99,6 @@ XM38 steer_stack2 waiting vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 
 * 36 fF at release
 XM39 steer_b steer vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * critical fall after a fired channel: 140 fF of line and eight switch gates
-XM40 steer_b steer vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM40 steer_b steer vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 .ends wta8_nand

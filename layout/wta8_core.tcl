@@ -659,14 +659,14 @@ proc logic_block {cell rows globals {upward {}} {apart {}}} {
 
 set nand_rows [list \
     [list \
-        {M1 p 1 0.18 fired_low fb0 vdd vdd} \
-        {M2 p 1 0.18 fired_low fb1 vdd vdd} \
-        {M3 p 1 0.18 fired_low fb2 vdd vdd} \
-        {M4 p 1 0.18 fired_low fb3 vdd vdd} \
-        {M9 p 1 0.18 fired_high fb4 vdd vdd} \
-        {M10 p 1 0.18 fired_high fb5 vdd vdd} \
-        {M11 p 1 0.18 fired_high fb6 vdd vdd} \
-        {M12 p 1 0.18 fired_high fb7 vdd vdd}] \
+        {M1 p 2 0.18 fired_low fb0 vdd vdd} \
+        {M2 p 2 0.18 fired_low fb1 vdd vdd} \
+        {M3 p 2 0.18 fired_low fb2 vdd vdd} \
+        {M4 p 2 0.18 fired_low fb3 vdd vdd} \
+        {M9 p 2 0.18 fired_high fb4 vdd vdd} \
+        {M10 p 2 0.18 fired_high fb5 vdd vdd} \
+        {M11 p 2 0.18 fired_high fb6 vdd vdd} \
+        {M12 p 2 0.18 fired_high fb7 vdd vdd}] \
     [list \
         {M5 n 0.42 0.15 fired_low fb0 stack_low1 vss} \
         {M6 n 0.42 0.15 stack_low1 fb1 stack_low2 vss} \
@@ -696,12 +696,12 @@ set nand_rows [list \
         {M32 n 0.42 0.5 pre_late_b pre_mid vss vss} \
         {M33 p 2 0.18 steer pre_b vdd vdd} \
         {M34 p 2 0.18 steer pre_late_b vdd vdd} \
-        {M35 p 4 0.18 steer waiting vdd vdd} \
+        {M35 p 6 0.18 steer waiting vdd vdd} \
         {M36 n 1.5 0.15 steer pre_b steer_stack1 vss} \
         {M37 n 1.5 0.15 steer_stack1 pre_late_b steer_stack2 vss} \
         {M38 n 1.5 0.15 steer_stack2 waiting vss vss} \
         {M39 p 2 0.18 steer_b steer vdd vdd} \
-        {M40 n 4 0.15 steer_b steer vss vss}]]
+        {M40 n 6 0.15 steer_b steer vss vss}]]
 
 set strobe_rows [list \
     [list \

@@ -27,11 +27,11 @@ C {devices/iopin.sym} 40 -100 0 0 {name=p16 lab=vss}
 T {channels 0 to 3 fired} 240 -2100 0 0 0.4 0.4 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 300 -1960 0 0 {name=M1
-W=1
+W=2
 L=0.18
 nf=1
 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
+ad=0.58 as=0.58 pd=4.58 ps=4.58
 model=pfet_01v8
 spiceprefix=X
 }
@@ -42,15 +42,15 @@ C {devices/lab_pin.sym} 280 -1960 0 0 {name=l1g lab=fb0}
 C {devices/lab_pin.sym} 320 -2010 0 1 {name=l1s lab=vdd}
 C {devices/lab_pin.sym} 320 -1910 0 1 {name=l1d lab=fired_low}
 C {devices/lab_pin.sym} 340 -1960 0 1 {name=l1b lab=vdd}
-T {W 1: fired carries about 40 fF
+T {W 2: fired carries about 40 fF
 of wiring, and fb already 140 fF} 440 -1970 0 0 0.3 0.3 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 300 -1820 0 0 {name=M2
-W=1
+W=2
 L=0.18
 nf=1
 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
+ad=0.58 as=0.58 pd=4.58 ps=4.58
 model=pfet_01v8
 spiceprefix=X
 }
@@ -61,15 +61,15 @@ C {devices/lab_pin.sym} 280 -1820 0 0 {name=l2g lab=fb1}
 C {devices/lab_pin.sym} 320 -1870 0 1 {name=l2s lab=vdd}
 C {devices/lab_pin.sym} 320 -1770 0 1 {name=l2d lab=fired_low}
 C {devices/lab_pin.sym} 340 -1820 0 1 {name=l2b lab=vdd}
-T {W 1: fired carries about 40 fF
+T {W 2: fired carries about 40 fF
 of wiring, and fb already 140 fF} 440 -1830 0 0 0.3 0.3 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 300 -1680 0 0 {name=M3
-W=1
+W=2
 L=0.18
 nf=1
 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
+ad=0.58 as=0.58 pd=4.58 ps=4.58
 model=pfet_01v8
 spiceprefix=X
 }
@@ -80,15 +80,15 @@ C {devices/lab_pin.sym} 280 -1680 0 0 {name=l3g lab=fb2}
 C {devices/lab_pin.sym} 320 -1730 0 1 {name=l3s lab=vdd}
 C {devices/lab_pin.sym} 320 -1630 0 1 {name=l3d lab=fired_low}
 C {devices/lab_pin.sym} 340 -1680 0 1 {name=l3b lab=vdd}
-T {W 1: fired carries about 40 fF
+T {W 2: fired carries about 40 fF
 of wiring, and fb already 140 fF} 440 -1690 0 0 0.3 0.3 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 300 -1540 0 0 {name=M4
-W=1
+W=2
 L=0.18
 nf=1
 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
+ad=0.58 as=0.58 pd=4.58 ps=4.58
 model=pfet_01v8
 spiceprefix=X
 }
@@ -99,7 +99,7 @@ C {devices/lab_pin.sym} 280 -1540 0 0 {name=l4g lab=fb3}
 C {devices/lab_pin.sym} 320 -1590 0 1 {name=l4s lab=vdd}
 C {devices/lab_pin.sym} 320 -1490 0 1 {name=l4d lab=fired_low}
 C {devices/lab_pin.sym} 340 -1540 0 1 {name=l4b lab=vdd}
-T {W 1: fired carries about 40 fF
+T {W 2: fired carries about 40 fF
 of wiring, and fb already 140 fF} 440 -1550 0 0 0.3 0.3 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 900 -1960 0 0 {name=M5
@@ -181,11 +181,11 @@ slow edge only at precharge} 1040 -1560 0 0 0.3 0.3 {}
 T {channels 4 to 7 fired} 240 -1380 0 0 0.4 0.4 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 300 -1240 0 0 {name=M9
-W=1
+W=2
 L=0.18
 nf=1
 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
+ad=0.58 as=0.58 pd=4.58 ps=4.58
 model=pfet_01v8
 spiceprefix=X
 }
@@ -196,15 +196,15 @@ C {devices/lab_pin.sym} 280 -1240 0 0 {name=l9g lab=fb4}
 C {devices/lab_pin.sym} 320 -1290 0 1 {name=l9s lab=vdd}
 C {devices/lab_pin.sym} 320 -1190 0 1 {name=l9d lab=fired_high}
 C {devices/lab_pin.sym} 340 -1240 0 1 {name=l9b lab=vdd}
-T {W 1: fired carries about 40 fF
+T {W 2: fired carries about 40 fF
 of wiring, and fb already 140 fF} 440 -1250 0 0 0.3 0.3 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 300 -1100 0 0 {name=M10
-W=1
+W=2
 L=0.18
 nf=1
 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
+ad=0.58 as=0.58 pd=4.58 ps=4.58
 model=pfet_01v8
 spiceprefix=X
 }
@@ -215,15 +215,15 @@ C {devices/lab_pin.sym} 280 -1100 0 0 {name=l10g lab=fb5}
 C {devices/lab_pin.sym} 320 -1150 0 1 {name=l10s lab=vdd}
 C {devices/lab_pin.sym} 320 -1050 0 1 {name=l10d lab=fired_high}
 C {devices/lab_pin.sym} 340 -1100 0 1 {name=l10b lab=vdd}
-T {W 1: fired carries about 40 fF
+T {W 2: fired carries about 40 fF
 of wiring, and fb already 140 fF} 440 -1110 0 0 0.3 0.3 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 300 -960 0 0 {name=M11
-W=1
+W=2
 L=0.18
 nf=1
 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
+ad=0.58 as=0.58 pd=4.58 ps=4.58
 model=pfet_01v8
 spiceprefix=X
 }
@@ -234,15 +234,15 @@ C {devices/lab_pin.sym} 280 -960 0 0 {name=l11g lab=fb6}
 C {devices/lab_pin.sym} 320 -1010 0 1 {name=l11s lab=vdd}
 C {devices/lab_pin.sym} 320 -910 0 1 {name=l11d lab=fired_high}
 C {devices/lab_pin.sym} 340 -960 0 1 {name=l11b lab=vdd}
-T {W 1: fired carries about 40 fF
+T {W 2: fired carries about 40 fF
 of wiring, and fb already 140 fF} 440 -970 0 0 0.3 0.3 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 300 -820 0 0 {name=M12
-W=1
+W=2
 L=0.18
 nf=1
 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
+ad=0.58 as=0.58 pd=4.58 ps=4.58
 model=pfet_01v8
 spiceprefix=X
 }
@@ -253,7 +253,7 @@ C {devices/lab_pin.sym} 280 -820 0 0 {name=l12g lab=fb7}
 C {devices/lab_pin.sym} 320 -870 0 1 {name=l12s lab=vdd}
 C {devices/lab_pin.sym} 320 -770 0 1 {name=l12d lab=fired_high}
 C {devices/lab_pin.sym} 340 -820 0 1 {name=l12b lab=vdd}
-T {W 1: fired carries about 40 fF
+T {W 2: fired carries about 40 fF
 of wiring, and fb already 140 fF} 440 -830 0 0 0.3 0.3 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 900 -1240 0 0 {name=M13
@@ -488,11 +488,11 @@ C {devices/lab_pin.sym} 1540 -1100 0 1 {name=l34b lab=vdd}
 T {matches the other pull-ups} 1640 -1110 0 0 0.3 0.3 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -960 0 0 {name=M35
-W=4
+W=6
 L=0.18
 nf=1
 mult=1
-ad=1.16 as=1.16 pd=8.58 ps=8.58
+ad=1.74 as=1.74 pd=12.58 ps=12.58
 model=pfet_01v8
 spiceprefix=X
 }
@@ -584,11 +584,11 @@ C {devices/lab_pin.sym} 2740 -1240 0 1 {name=l39b lab=vdd}
 T {36 fF at release} 2840 -1250 0 0 0.3 0.3 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 3300 -1240 0 0 {name=M40
-W=4
+W=6
 L=0.15
 nf=1
 mult=1
-ad=1.16 as=1.16 pd=8.58 ps=8.58
+ad=1.74 as=1.74 pd=12.58 ps=12.58
 model=nfet_01v8
 spiceprefix=X
 }
