@@ -31,7 +31,7 @@ set device_gap 1.4  ;# between guard rings of neighbouring devices, clear of an 
 set track_pitch 0.8 ;# m3 tracks 0.4 wide with their via2 pads, at the m3 spacing
 set riser_pitch 0.9 ;# m4 risers with their via3 pads, at the m4 spacing
 # F's out and the first stage's out_b take the tracks nearest the trip cluster: the dead time grows
-# with their capacitance.
+# with their capacitance. One free track keeps them apart from the zone's other tracks.
 set close_nets {out out_b}
 
 set out_dir build/layout
@@ -222,8 +222,9 @@ proc cluster {xc yc} {
 }
 
 # Rows of devices over zones of m3 tracks. Devices stand on the zone below their row, and the nets in
-# close_nets take the tracks nearest to it. Each row sends its terminals down to the zone below it,
-# one track per net; nets used in more than one zone, or outside the cell, get an m4 riser.
+# close_nets take the tracks nearest to it, beyond a free track. Each row sends its terminals down to
+# the zone below it, one track per net; nets used in more than one zone, or outside the cell, get an
+# m4 riser.
 # Sets tracks(zone,net) = {y x...}, up(net) = {x y...} and returns the top of the last row.
 
 proc build_rows {rows x0 y0} {
@@ -247,7 +248,12 @@ proc build_rows {rows x0 y0} {
             set at [lsearch $nets $net]
             if {$at >= 0} { set nets [linsert [lreplace $nets $at $at] end $net] }
         }
+        set spaced 0
         foreach net $nets {
+            if {!$spaced && [lsearch $close_nets $net] >= 0} {
+                set y [expr {$y + $track_pitch}]
+                set spaced 1
+            }
             set tracks($zone,$net) [list [expr {$y + 0.5}]]
             set y [expr {$y + $track_pitch}]
         }
