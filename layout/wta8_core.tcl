@@ -462,9 +462,9 @@ set channel_rows [list \
         {B6 n 1 0.15 win win_b vss vss}] \
     [list \
         {gap fill} \
-        {cluster cluster 0 0} \
         {N2 n 0.42 0.15 out_buf out_b vss vss} \
         {P2 p 1.26 0.15 out_buf out_b vdd vdd} \
+        {cluster cluster 0 0} \
         {RN n 1 0.15 fg rst vpre vss d} \
         {RP p 6 0.18 fg rst_b vpre vpre d} \
         {PR p 0.42 1 fg vpre vpre vdd d}]]
