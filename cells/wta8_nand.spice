@@ -88,16 +88,16 @@ XM33 steer pre_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.18 ad=0.58 as=0.58 pd=4
 XM34 steer pre_late_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * critical rise after a fired channel: 140 fF of line and eight switch gates
 XM35 steer waiting vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* three in series, falls only at release
-XM36 steer pre_b steer_stack1 vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* three in series, falls only at release
-XM37 steer_stack1 pre_late_b steer_stack2 vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* three in series, falls only at release
-XM38 steer_stack2 waiting vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* three in series, falls only at release, which it delays behind the resets
+XM36 steer pre_b steer_stack1 vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* three in series, falls only at release, which it delays behind the resets
+XM37 steer_stack1 pre_late_b steer_stack2 vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* three in series, falls only at release, which it delays behind the resets
+XM38 steer_stack2 waiting vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * steer_b driver
-* 36 fF at release
-XM39 steer_b steer vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* starts the integration at release: 140 fF of line and eight switch gates
+XM39 steer_b steer vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * critical fall after a fired channel: 140 fF of line and eight switch gates
 XM40 steer_b steer vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 

@@ -703,10 +703,10 @@ set nand_rows [list \
         {M33 p 2 0.18 steer pre_b vdd vdd} \
         {M34 p 2 0.18 steer pre_late_b vdd vdd} \
         {M35 p 6 0.18 steer waiting vdd vdd} \
-        {M36 n 1.5 0.15 steer pre_b steer_stack1 vss} \
-        {M37 n 1.5 0.15 steer_stack1 pre_late_b steer_stack2 vss} \
-        {M38 n 1.5 0.15 steer_stack2 waiting vss vss} \
-        {M39 p 2 0.18 steer_b steer vdd vdd} \
+        {M36 n 3 0.15 steer pre_b steer_stack1 vss} \
+        {M37 n 3 0.15 steer_stack1 pre_late_b steer_stack2 vss} \
+        {M38 n 3 0.15 steer_stack2 waiting vss vss} \
+        {M39 p 4 0.18 steer_b steer vdd vdd} \
         {M40 n 6 0.15 steer_b steer vss vss}]]
 
 set strobe_rows [list \

@@ -507,11 +507,11 @@ T {critical rise after a fired channel:
 140 fF of line and eight switch gates} 1640 -980 0 0 0.3 0.3 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2100 -1240 0 0 {name=M36
-W=1.5
+W=3
 L=0.15
 nf=1
 mult=1
-ad=0.435 as=0.435 pd=3.58 ps=3.58
+ad=0.87 as=0.87 pd=6.58 ps=6.58
 model=nfet_01v8
 spiceprefix=X
 }
@@ -522,15 +522,15 @@ C {devices/lab_pin.sym} 2080 -1240 0 0 {name=l36g lab=pre_b}
 C {devices/lab_pin.sym} 2120 -1290 0 1 {name=l36d lab=steer}
 C {devices/lab_pin.sym} 2120 -1190 0 1 {name=l36s lab=steer_stack1}
 C {devices/lab_pin.sym} 2140 -1240 0 1 {name=l36b lab=vss}
-T {three in series,
-falls only at release} 2240 -1260 0 0 0.3 0.3 {}
+T {three in series, falls only at release,
+which it delays behind the resets} 2240 -1260 0 0 0.3 0.3 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2100 -1100 0 0 {name=M37
-W=1.5
+W=3
 L=0.15
 nf=1
 mult=1
-ad=0.435 as=0.435 pd=3.58 ps=3.58
+ad=0.87 as=0.87 pd=6.58 ps=6.58
 model=nfet_01v8
 spiceprefix=X
 }
@@ -541,15 +541,15 @@ C {devices/lab_pin.sym} 2080 -1100 0 0 {name=l37g lab=pre_late_b}
 C {devices/lab_pin.sym} 2120 -1150 0 1 {name=l37d lab=steer_stack1}
 C {devices/lab_pin.sym} 2120 -1050 0 1 {name=l37s lab=steer_stack2}
 C {devices/lab_pin.sym} 2140 -1100 0 1 {name=l37b lab=vss}
-T {three in series,
-falls only at release} 2240 -1120 0 0 0.3 0.3 {}
+T {three in series, falls only at release,
+which it delays behind the resets} 2240 -1120 0 0 0.3 0.3 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2100 -960 0 0 {name=M38
-W=1.5
+W=3
 L=0.15
 nf=1
 mult=1
-ad=0.435 as=0.435 pd=3.58 ps=3.58
+ad=0.87 as=0.87 pd=6.58 ps=6.58
 model=nfet_01v8
 spiceprefix=X
 }
@@ -560,17 +560,17 @@ C {devices/lab_pin.sym} 2080 -960 0 0 {name=l38g lab=waiting}
 C {devices/lab_pin.sym} 2120 -1010 0 1 {name=l38d lab=steer_stack2}
 C {devices/lab_pin.sym} 2120 -910 0 1 {name=l38s lab=vss}
 C {devices/lab_pin.sym} 2140 -960 0 1 {name=l38b lab=vss}
-T {three in series,
-falls only at release} 2240 -980 0 0 0.3 0.3 {}
+T {three in series, falls only at release,
+which it delays behind the resets} 2240 -980 0 0 0.3 0.3 {}
 
 T {steer_b driver} 2640 -1420 0 0 0.4 0.4 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 2700 -1240 0 0 {name=M39
-W=2
+W=4
 L=0.18
 nf=1
 mult=1
-ad=0.58 as=0.58 pd=4.58 ps=4.58
+ad=1.16 as=1.16 pd=8.58 ps=8.58
 model=pfet_01v8
 spiceprefix=X
 }
@@ -581,7 +581,8 @@ C {devices/lab_pin.sym} 2680 -1240 0 0 {name=l39g lab=steer}
 C {devices/lab_pin.sym} 2720 -1290 0 1 {name=l39s lab=vdd}
 C {devices/lab_pin.sym} 2720 -1190 0 1 {name=l39d lab=steer_b}
 C {devices/lab_pin.sym} 2740 -1240 0 1 {name=l39b lab=vdd}
-T {36 fF at release} 2840 -1250 0 0 0.3 0.3 {}
+T {starts the integration at release:
+140 fF of line and eight switch gates} 2840 -1250 0 0 0.3 0.3 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 3300 -1240 0 0 {name=M40
 W=6
