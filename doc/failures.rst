@@ -209,3 +209,22 @@ Neighbouring fb lines
   10 mV. vpre, rst and rst_b now lie between the fb lines, and the NAND's tracks and risers take twice
   the usual pitch. The coupling is now 3 to 4.5 fF, and the margins at tt are 7.0, 7.3 and 4.6 mV
   in the falling, stepping and rising windows (``signoff sim signoff/wta8.toml input_step``).
+
+Steering lines moved apart
+  On the extracted core with the steering switches at L 1, the dead time was 7.6 ns at tt against
+  4.0 ns on the schematic (``signoff sim signoff/wta8.toml dead_time``), and 2.6 ns of the extracted
+  figure lay between fb and steer_b. steer and steer_b each carry about 140 fF of wiring, 23 fF of it
+  between the two. Two moves of the global lines were tried, each drawn and extracted with
+  ``signoff extract signoff/wta8_core.toml wta8_core``:
+
+  1. steer 16 um above steer_b in place of 8 um: the coupling between them fell only from 23.1 to
+     20.8 fF, and each line gained about 9 fF to vss through the longer gate risers (steer 138 to
+     145 fF, steer_b 140 to 148 fF). Most of the coupling lies where a channel's two gate risers and
+     the NAND's own tracks run side by side, not along the lines. Dropped.
+  2. steer_b 8 um above lift in place of 4 um: its coupling to lift fell from 10.3 to 5.5 fF and its
+     capacitance to vss grew by about as much (141 fF in all). lift rises while steer_b falls, so the
+     saving is about 5 fF of effective load out of about 180 fF, for 4 um more height. Dropped.
+
+  The lines' load is mostly their length over the substrate, so the NAND's drivers were widened
+  instead: the fired pull-ups to W 2, the waiting pull-downs to W 2 and the steer and steer_b drivers
+  to W 6.
