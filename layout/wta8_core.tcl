@@ -31,7 +31,7 @@ set device_gap 1.4  ;# between guard rings of neighbouring devices, clear of an 
 set track_pitch 0.8 ;# m3 tracks 0.4 wide with their via2 pads, at the m3 spacing
 set riser_pitch 0.9 ;# m4 risers with their via3 pads, at the m4 spacing
 # F's out and the first stage's out_b take the tracks nearest the trip cluster: the dead time grows
-# with their capacitance.
+# with their capacitance. One free track keeps them apart from the zone's other tracks.
 set close_nets {out out_b}
 
 set out_dir build/layout
@@ -222,8 +222,9 @@ proc cluster {xc yc} {
 }
 
 # Rows of devices over zones of m3 tracks. Devices stand on the zone below their row, and the nets in
-# close_nets take the tracks nearest to it. Each row sends its terminals down to the zone below it,
-# one track per net; nets used in more than one zone, or outside the cell, get an m4 riser.
+# close_nets take the tracks nearest to it, beyond a free track. Each row sends its terminals down to
+# the zone below it, one track per net; nets used in more than one zone, or outside the cell, get an
+# m4 riser.
 # Sets tracks(zone,net) = {y x...}, up(net) = {x y...} and returns the top of the last row.
 
 proc build_rows {rows x0 y0} {
@@ -247,7 +248,12 @@ proc build_rows {rows x0 y0} {
             set at [lsearch $nets $net]
             if {$at >= 0} { set nets [linsert [lreplace $nets $at $at] end $net] }
         }
+        set spaced 0
         foreach net $nets {
+            if {!$spaced && [lsearch $close_nets $net] >= 0} {
+                set y [expr {$y + $track_pitch}]
+                set spaced 1
+            }
             set tracks($zone,$net) [list [expr {$y + 0.5}]]
             set y [expr {$y + $track_pitch}]
         }
@@ -459,9 +465,9 @@ set channel_rows [list \
         {B6 n 1 0.15 win win_b vss vss}] \
     [list \
         {gap fill} \
-        {cluster cluster 0 0} \
         {N2 n 0.42 0.15 out_buf out_b vss vss} \
         {P2 p 1.26 0.15 out_buf out_b vdd vdd} \
+        {cluster cluster 0 0} \
         {RN n 1 0.15 fg rst vpre vss d} \
         {RP p 6 0.18 fg rst_b vpre vpre d} \
         {PR p 0.42 1 fg vpre vpre vdd d}]]
@@ -685,14 +691,14 @@ proc logic_block {cell rows globals {upward {}} {apart {}}} {
 
 set nand_rows [list \
     [list \
-        {M1 p 0.42 0.18 fired_low fb0 vdd vdd} \
-        {M2 p 0.42 0.18 fired_low fb1 vdd vdd} \
-        {M3 p 0.42 0.18 fired_low fb2 vdd vdd} \
-        {M4 p 0.42 0.18 fired_low fb3 vdd vdd} \
-        {M9 p 0.42 0.18 fired_high fb4 vdd vdd} \
-        {M10 p 0.42 0.18 fired_high fb5 vdd vdd} \
-        {M11 p 0.42 0.18 fired_high fb6 vdd vdd} \
-        {M12 p 0.42 0.18 fired_high fb7 vdd vdd}] \
+        {M1 p 2 0.18 fired_low fb0 vdd vdd} \
+        {M2 p 2 0.18 fired_low fb1 vdd vdd} \
+        {M3 p 2 0.18 fired_low fb2 vdd vdd} \
+        {M4 p 2 0.18 fired_low fb3 vdd vdd} \
+        {M9 p 2 0.18 fired_high fb4 vdd vdd} \
+        {M10 p 2 0.18 fired_high fb5 vdd vdd} \
+        {M11 p 2 0.18 fired_high fb6 vdd vdd} \
+        {M12 p 2 0.18 fired_high fb7 vdd vdd}] \
     [list \
         {M5 n 0.42 0.15 fired_low fb0 stack_low1 vss} \
         {M6 n 0.42 0.15 stack_low1 fb1 stack_low2 vss} \
@@ -703,8 +709,8 @@ set nand_rows [list \
         {M15 n 0.42 0.15 stack_high2 fb6 stack_high3 vss} \
         {M16 n 0.42 0.15 stack_high3 fb7 vss vss}] \
     [list \
-        {M17 n 1 0.15 waiting fired_low vss vss} \
-        {M18 n 1 0.15 waiting fired_high vss vss} \
+        {M17 n 2 0.15 waiting fired_low vss vss} \
+        {M18 n 2 0.15 waiting fired_high vss vss} \
         {M19 p 1 0.18 waiting fired_low nor_mid vdd} \
         {M20 p 1 0.18 nor_mid fired_high vdd vdd} \
         {M21 p 4 0.18 lift waiting vdd vdd} \
@@ -722,12 +728,12 @@ set nand_rows [list \
         {M32 n 0.42 0.5 pre_late_b pre_mid vss vss} \
         {M33 p 2 0.18 steer pre_b vdd vdd} \
         {M34 p 2 0.18 steer pre_late_b vdd vdd} \
-        {M35 p 2 0.18 steer waiting vdd vdd} \
-        {M36 n 1.5 0.15 steer pre_b steer_stack1 vss} \
-        {M37 n 1.5 0.15 steer_stack1 pre_late_b steer_stack2 vss} \
-        {M38 n 1.5 0.15 steer_stack2 waiting vss vss} \
-        {M39 p 2 0.18 steer_b steer vdd vdd} \
-        {M40 n 2 0.15 steer_b steer vss vss}]]
+        {M35 p 6 0.18 steer waiting vdd vdd} \
+        {M36 n 3 0.15 steer pre_b steer_stack1 vss} \
+        {M37 n 3 0.15 steer_stack1 pre_late_b steer_stack2 vss} \
+        {M38 n 3 0.15 steer_stack2 waiting vss vss} \
+        {M39 p 4 0.18 steer_b steer vdd vdd} \
+        {M40 n 6 0.15 steer_b steer vss vss}]]
 
 set strobe_rows [list \
     [list \
