@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was drawn, and a second reading of the 
 S1 to S5. The first whole circuit was then run at the corners and at the crossings of the specification's
 ranges (R9 to R12 and R18), and the plan for the drawn core and the model was read again (R13 to
 R17 and R19). The landed core was then run behind a summing line, and the plan for the line buffer was
-read (R20 to R26). Each line gives the failing case, its severity, what the design does about it, and the bench or
+read (R20 to R26). The core with the line buffer was then run at fast and tt for near-ties, the tbias
+line, power-up and the offset of one channel (R31 to R35), and the plan for the offset was read again
+(R36). R27 to R30 belong to the k-winner mode, which is not built yet. Each line gives the failing case, its severity, what the design does about it, and the bench or
 run that covers it. Benches named here are the decks under ``benches/`` run by ``signoff run
 signoff/wta8.toml``. A case marked open is listed in ``signoff/pending``.
 
@@ -260,3 +262,69 @@ signoff/wta8.toml``. A case marked open is listed in ``signoff/pending``.
      - The model crosses at C_eff V_dif / (I_k + I_t), and the parameter decks take C_eff and I_t from
        the fg slopes of one channel at 0.25 and 0.5 uA.
      - model_agreement at tt, slow, fast and hot; ``tests/model.tcl``
+   * - R31
+     - The runner-up's F output against the first chain stage's level misleads as a race figure. In
+       input_step's stepping window at fast, F's output passed that level by 16.7 mV for 0.36 ns while
+       out_buf peaked at 9.9 mV and fb hardly moved before lift carried the runner-up back.
+     - Misreports margin
+     - Every whole-circuit deck prints the runner-up's highest out_buf (runner_out_buf_v), the output of
+       the second chain stage, and the README and datasheet explain a negative margin by it. It is at
+       most 3.4 mV in every row's deck (input_step at fast). The near-tie bench steps one channel
+       0.5 to 4% under another at 1 uA: from 1% upward every window ends with the single right winner
+       at tt and fast, and at 0.5% both latch and multi is flagged.
+     - near_tie at tt and fast; runner_out_buf_v in every whole-circuit deck; ``tests/judge.tcl``,
+       ``tests/near_tie.tcl``
+   * - R32
+     - The pull-up cut reads fb as high down to about vdd/2, so a runner-up whose fb has fallen about
+       0.4 V as lift rises might be left with F's output floating at a middle level (a calculation).
+     - A near-tie might end with a middle-level win bit
+     - Not met in simulation. The near_tie row counts every win bit and fb that lies more than 10% of
+       vdd from both rails 2 ns before each falling edge, and finds none at tt or fast. At the
+       boundary between one winner and a flagged tie (1.19% at tt and 1.35% at fast on the core
+       before the dead-time cut, found by stepping channel 3 finely in copies of the deck), the
+       runner-up reached a rail within 8 ns (tt) and 5 ns (fast) after lift rose. The cut gate is left
+       as it is.
+     - near_tie (rail_faults, tt and fast)
+   * - R33
+     - tbias was kicked every frame through 15.7 fF from rst_b and about 8 fF from rst, steer and
+       steer_b, about 20 mV at each window start at fast, so the trickle never settled.
+     - Costs model accuracy and the trickle's stated figures
+     - The trickle pfets stand in a strip under the global lines, beside the input pins, and each gate
+       meets the tbias line from below, so no tbias wiring crosses a switching line. The bias block
+       stands at the right end, and a W=8 L=8 pfet decouples tbias to vdd. The largest coupling left is
+       0.4 fF from each pin, and the excursion over a frame is 0.41, 0.39, 0.48 and 0.48 mV at tt,
+       slow, fast and hot.
+     - tbias_excursion at every corner
+   * - R34
+     - R23 measured at power-up: a zero-input pin behind 1.1 pF settles within 1 mV about 58 us after
+       vdd's 10 us ramp at tt and 88 us at slow, so about 90 frames can name a wrong winner.
+     - One wrong winner for about 90 frames after power-up
+     - Open: the warm-up count and the ready output, set from a power-up bench, are the next piece of
+       work.
+     - open, listed in ``signoff/pending`` (warm_up)
+   * - R35
+     - The channel's offset (about 1% of 1 uA) and the extracted core's dead time (8.5 ns at tt against
+       5.9 ns on the schematic) set the resolution under mismatch. The steering switches at W 0.42
+       L 0.3 were put at 0.41% of the offset at tt.
+     - Costs the 3% stretch row and the 5% margin under mismatch
+     - The steering switches are at L 1. The offset budget (schematic leaf cells, one group's mismatch
+       on at a time) gives them 0.185% at tt and 0.292% at fast at L 0.3, and 0.069% and 0.110% at
+       L 1, and the channel 0.886% at tt and 1.072% at fast. The dead_time deck found the extracted
+       core's extra time in the NAND's fired, waiting and steering nodes and in out_b and out_buf.
+       Wider NAND drivers, a free track beside out_b and the second chain stage moved next to the
+       last took the dead time from 7.6 to 5.8 ns at tt and from 11.9 to 8.9 ns at slow (4.0 and
+       6.1 ns on the schematic in the same windows). The 5% row under mismatch has no error at any
+       corner, and the 3% stretch row now has none in its 16 seeds at tt.
+     - ``make offset-budget``; the dead_time deck; resolution_5pct_mismatch at every corner;
+       resolution_3pct
+   * - R36
+     - MN at four times the area cannot hold the other rows: W 4 L 2 costs regeneration and the 5% margin
+       at tt, and W 2 L 4 leaves V_dif 0.24 V at fast. Three sigma at 3% needs a channel sigma under
+       about 0.59%, below the mirror's own share.
+     - Blocks a 3% claim at three sigma
+     - MN stays at W 2 L 1 (0.541% at tt, 0.838% at fast in the offset budget) and the mirror's bottom
+       pair gives 0.619% at tt, so 3% is not claimed at three sigma. A pair is 1.25% at tt, and 3% less
+       the dead zone (0.5 to 1%, near_tie) is 1.6 to 2.0 pair sigmas, so about one seed in ten to
+       twenty should miss. The 16 seeds of the stretch row all pass, which is a likely outcome of a
+       sample that small.
+     - resolution_5pct_mismatch; resolution_3pct; the offset budget in the datasheet

@@ -237,3 +237,31 @@ Steering lines moved apart
   The lines' load is mostly their length over the substrate, so the NAND's drivers were widened
   instead: the fired pull-ups to W 2, the waiting pull-downs to W 2 and the steer and steer_b drivers
   to W 6.
+
+tbias kicked by the switching lines
+  The extracted core put 15.7 fF from rst_b on tbias, 3.2 fF from each of rst and steer and 1.9 fF from
+  steer_b, and a tbias deck (``signoff sim signoff/wta8.toml tbias``, extracted core) measured 14 to
+  15 mV of excursion over a frame at tt and fast. Each attempt was drawn, extracted with ``signoff
+  extract signoff/wta8_core.toml wta8_core`` and, where it helped, run again:
+
+  1. The tbias riser beside the vss riser, away from the rst_b riser. The rst_b coupling fell to
+     0.7 fF, but steer's rose to 3.6 fF and the excursion stayed at 14.3 mV at tt. Dropped.
+  2. The bias block at the right end of the row, past the strobe: steer's coupling fell only to 3.3 fF,
+     0.4 fF in each channel. Kept.
+  3. With every wiring capacitance on tbias set to zero in a copy of the extracted netlist (supplies
+     left), the excursion fell to 0.27 mV, so the wiring alone carried the kicks. The riser crossed
+     all 24 global lines in every channel, and the channel's tbias track crossed both steering gate
+     risers.
+  4. The trickle pfets moved into a strip under the global lines, beside the input pins, where each
+     gate meets the tbias line from below, so no tbias wiring crosses a switching line. The largest
+     couplings left are 0.4 fF from each pin. The excursion fell to 0.55 mV at tt and 0.64 mV at fast.
+     Kept, with a W=8 L=8 pfet from tbias to vdd as decoupling.
+
+Controller errors in the dead_time deck at slow
+  The dead_time deck runs resolution's first two windows with a 0.05 ns step. At slow it reports two
+  controller errors, one a window: after the falling edge result_valid is high but result_index reads
+  0 and 4 where 2 and 6 are due, while the live index, valid and the win bits are right. A 0.1 ns step
+  gives the same, and the resolution deck, with the same two windows and a 0.5 ns step, gives none at
+  slow. The cause was not found. The co-simulated controller's result_index bit 1 is the only output
+  that goes wrong, so the fine step in d_cosim is suspected. The deck's step figures read only the
+  analog nets, and it has no row. It stays listed in ``signoff/pending`` as dead_time_controller_slow.
