@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 SCHEMATICS := wta8_mirror wta8_steer wta8_qfg wta8_trip wta8_nand wta8_buffer wta8_strobe wta8_line wta8_bias
 
-.PHONY: all cosim layout layout-caps layout-png lint demo test test-judge test-near-tie test-line test-dead-time test-caps \
+.PHONY: all cosim layout layout-caps layout-png lint demo test test-judge test-near-tie test-line test-dead-time test-tbias test-caps \
 	test-xschem test-model test-controller test-flow test-noise test-datasheet test-leakage test-offset xschem-check sim \
 	crossings controller-bench flow leakage-table offset-budget datasheet-sweeps datasheet clean
 
@@ -87,6 +87,10 @@ test-line:
 test-dead-time:
 	tclsh tests/dead_time.tcl
 
+# the tbias deck's excursion against a stand-in line of known swing
+test-tbias:
+	tclsh tests/tbias.tcl
+
 # drawn schematics against the SPICE cells, netlisted by xschem and compared by netgen
 xschem-check:
 	tclsh scripts/xschem_check.tcl $(SCHEMATICS)
@@ -144,7 +148,7 @@ offset-budget:
 test-offset:
 	tclsh tests/offset_budget.tcl
 
-test: cosim layout lint test-judge test-near-tie test-line test-dead-time test-caps test-model test-controller \
+test: cosim layout lint test-judge test-near-tie test-line test-dead-time test-tbias test-caps test-model test-controller \
 	test-flow test-noise test-datasheet test-leakage test-offset layout-caps test-xschem xschem-check leakage-table
 	tclsh scripts/signoff_all.tcl $(CONFIGS)
 

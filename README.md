@@ -40,28 +40,31 @@ corners.
 | function_typical, rotation (errors) | 0 | 0 | | | | met, extracted |
 | resolution, 1.00 against 0.95 uA (errors) | 0 | 0 | | | | met, extracted |
 | resolution_mismatch, 1.00 against 0.92 uA (errors, 16 seeds) | 0 | 0 | 0 | 0 | 0 | met, extracted |
-| decision_time (ns) | 450 | 242 | 357 | 157 | 404 | met, extracted |
+| decision_time (ns) | 450 | 240.5 | 355.5 | 156 | 402.5 | met, extracted |
 | hot_leakage (trips) | 0 | | | 0 | | met, extracted |
-| power (uW) | 40 | 31.2 | | | | met, extracted |
-| model_agreement (%) | 10 | 0.57 | 0.22 | 1.00 | 0.57 | met, model against extracted |
+| power (uW) | 40 | 30.9 | | | | met, extracted |
+| model_agreement (%) | 10 | 0.73 | 0.39 | 1.14 | 0.73 | met, model against extracted |
 | controller_bench (failures) | 0 | 0 | | | | met, Icarus |
 | controller_slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.109 | | | | met, routed controller |
 | controller_routed, routing DRC and antenna (violations) | 0 | 0 | | | | met, routed controller |
-| resolution_3pct, stretch (errors, 16 seeds) | 0 | 1 | | | | missed in one seed, extracted |
+| resolution_3pct, stretch (errors, 16 seeds) | 0 | 0 | | | | met, extracted |
 | clock_2mhz, stretch (errors) | 0 | 0 | | | | met, extracted |
 
-The project adds rows of its own for the input line and the leakage. They are not the specification's,
-but once met they fail CI when missed.
+The project adds rows of its own for the input line, the trickle bias, near-ties, the 5% separation under
+mismatch and the leakage. They are not the specification's, but once met they fail CI when missed.
 
 | row | limit | tt | slow | fast | hot | status |
 |---|---|---|---|---|---|---|
 | input_step, steps behind 1 pF more on every input (errors) | 0 | 0 | 0 | 0 | 0 | met, extracted |
+| resolution_5pct_mismatch, 1.00 against 0.95 uA (errors, 16 seeds) | 0 | 0 | 0 | 0 | 0 | met, extracted |
+| near_tie, win bits and fb off the rails at a falling edge (nodes) | 0 | 0 | | 0 | | met, extracted |
+| tbias_excursion, the trickle bias over a frame (mV) | 2 | 0.41 | 0.39 | 0.48 | 0.48 | met, extracted |
 | line_charge, charge lacking after a step from zero (ns x I) | 3 | 1.17 | | | | met, schematic leaf cells |
 | line_charge_hot, stretch, the same at hot (ns x I) | 5 | | | | 6.04 | missed, schematic leaf cells |
 | line_saturation, buffer V_SD at 1 uA (mV) | at least 100 | 298 | 357 | 197 | 138 | met, schematic leaf cells |
 | line_headroom, pin under vdd - 0.35 V at 2 uA (mV) | at least 0 | | 52 | | | met, schematic leaf cells |
 | trickle_fast, mean trickle (nA) | 35 | | | 31.3 | | met, schematic leaf cells |
-| trickle_mismatch, sigma of the eight trickles against 1 uA (%, 16 seeds) | 0.3 | | | 0.064 | | met, schematic leaf cells |
+| trickle_mismatch, sigma of the eight trickles against 1 uA (%, 16 seeds) | 0.3 | | | 0.073 | | met, schematic leaf cells |
 | off_leakage, worst off device on x, fg or iout, against 1 uA (%) | 0.5 | | | 0.036 | 0.046 | met, schematic leaf cells |
 
 Every whole-circuit deck also prints what the margins rest on:
@@ -76,6 +79,7 @@ Every whole-circuit deck also prints what the margins rest on:
 | droop_pct | how much the winner's fg slope in the last quarter of its ramp falls short of the first quarter's |
 | chain_switch_v | the probe's out where its first chain stage switches |
 | runner_out_v, out_margin_mv | the runner-up's highest F output, and how far that stays under chain_switch_v |
+| runner_out_buf_v | the race figure, the runner-up's highest out_buf (after the second chain stage) from 20 ns into the window |
 | lift_step_mv | the step on the runner-up's fg as lift rises |
 
 The worst window of each deck is printed, so a figure that falls in both directions is taken at its
@@ -86,27 +90,31 @@ switching the wrong way, and with each probed net missing, which must stop the d
 | figure | pattern tt | pattern slow | pattern fast | pattern hot | decision hot | resolution tt |
 |---|---|---|---|---|---|---|
 | V_trip (V) | 0.664 | 0.689 | 0.632 | 0.578 | 0.578 | 0.666 |
-| dead time (ns) | 7.0 | 11.0 | 5.5 | 7.0 | 6.5 | 8.5 |
-| runner-up margin (mV) | 29.0 | 38.4 | 18.5 | 55.5 | 152.2 | 10.4 |
-| winner's lowest fg (V) | 0.251 | 0.303 | 0.194 | 0.210 | 0.214 | 0.243 |
-| winner's lowest x (V) | 0.730 | 0.365 | 1.089 | 0.250 | 0.255 | 0.720 |
-| winner's iout at its crossing (V) | 0.937 | 0.685 | 1.184 | 0.598 | 0.602 | 0.919 |
-| fg slope droop (%) | -1.3 | -1.1 | -0.1 | 3.7 | 3.6 | -0.9 |
-| runner-up's F output under the chain's level (mV) | 639 | 753 | 462 | 533 | 557 | 554 |
-| lift step on the runner-up (mV) | 90 | 79 | 94 | 86 | 87 | 90 |
-| decision time, clock edge to valid (ns) | 174 | 255.5 | 114.5 | 286.5 | 404 | 242 |
+| dead time (ns) | 5.5 | 8.5 | 4.0 | 6.0 | 5.0 | 6.5 |
+| runner-up margin (mV) | 30.2 | 39.2 | 18.2 | 55.5 | 151.3 | 10.7 |
+| winner's lowest fg (V) | 0.248 | 0.302 | 0.196 | 0.204 | 0.208 | 0.241 |
+| winner's lowest x (V) | 0.726 | 0.364 | 1.091 | 0.242 | 0.247 | 0.719 |
+| winner's iout at its crossing (V) | 0.884 | 0.653 | 1.105 | 0.566 | 0.579 | 0.857 |
+| fg slope droop (%) | -1.1 | -0.4 | -0.1 | 3.7 | 3.8 | -0.8 |
+| runner-up's F output under the chain's level (mV) | 640 | 756 | 471 | 523 | 551 | 564 |
+| race figure, runner-up's highest out_buf (mV) | 1.5 | 0.9 | 2.5 | 1.6 | 2.0 | 1.6 |
+| lift step on the runner-up (mV) | 87 | 85 | 98 | 87 | 88 | 92 |
+| decision time, clock edge to valid (ns) | 173 | 255 | 113.5 | 285.5 | 402.5 | 240 |
 
 The winner's iout stays at least 0.1 V above the mirror's 0.35 V compliance at its crossing at every
-corner. At hot the fg slope still falls by about 3.6% over the ramp (6.7% before the x reset pfet was
+corner. At hot the fg slope still falls by about 3.7% over the ramp (6.7% before the x reset pfet was
 lengthened). That is not the mirror, whose current moves by under 1%. The integrate switch holds iout
 near 0.9 V while x is above it, and once x falls below, iout follows it and its own capacitance (the
-mirror's drain, both switches and 16 fF of extracted wiring) discharges with x, about 35 fF by the slopes. In the decision deck at hot the fg slope is
-2.27 mV/ns while iout sits still and 2.08 mV/ns at the end of the ramp, where iout falls at 2.46 mV/ns.
+mirror's drain, both switches and 16 fF of extracted wiring) discharges with x, about 35 fF by the slopes. In the decision deck at hot on the core before the steering
+switches went to L 1, the fg slope was 2.27 mV/ns while iout sat still and 2.08 mV/ns at the end of the
+ramp, where iout fell at 2.46 mV/ns.
 
-Over the 16 seeds of the 8% mismatch row the runner-up margin is 9.7 to 30.7 mV at tt, 13.7 to 36.4 mV
-at slow, 3.3 to 20.4 mV at fast and 35.8 to 53.4 mV at hot, and the decision time reaches 410 ns at
-hot. In the 3% stretch row one of the 16 seeds ends a window with two winners. The stretch row gates
-nothing and stays in as a listed miss.
+Over the 16 seeds of the 8% mismatch row the runner-up margin is 17.7 to 31.8 mV at tt, 22.0 to 41.3 mV
+at slow, 9.3 to 22.6 mV at fast and 38.6 to 55.4 mV at hot, and the decision time reaches 407.5 ns at
+hot. In the 5% row under mismatch it is 0.9 to 15.3 mV at tt, MARGIN5_OTHERS. The 3% stretch row has no
+error in its 16 seeds, with margins from -10.1 to 4.4 mV and a race figure of at most 1.7 mV. By the
+offset budget (datasheet, Offset) a pair's sigma is 1.25% of 1 uA at tt, so 3% stands only 1.6 to 2
+pair sigmas clear of the dead zone, and a larger sample than 16 seeds would show misses.
 
 The input_step deck runs three windows in sequence with 1 pF on every input beside the source's
 100 fF, each window starting from the last one's levels: a channel falling from 2.0 to 0.95 uA against
@@ -115,22 +123,26 @@ from 0.5 to 1.00 uA while its rival falls from 1.00 to 0.95 uA.
 
 | figure | tt | slow | fast | hot |
 |---|---|---|---|---|
-| runner-up margin, falling, stepping, rising window (mV) | 7.0, 7.3, 4.6 | 12.6, 11.1, 10.0 | 1.9, -4.6, -1.2 | 23.7, 12.5, 19.0 |
-| runner-up's F output under the chain's level, worst window (mV) | 501 | 668 | -9.8 | 427 |
-| stepping pin's swing, 0 to 1 uA (mV) | 176 | 167 | 187 | 206 |
-| stepping pin and g left to go at the window start (mV) | -0.13, -3.0 | 0.04, -0.8 | -0.68, -9.4 | -1.42, -15.2 |
+| runner-up margin, falling, stepping, rising window (mV) | 8.4, 7.8, 3.7 | 10.2, 14.4, 9.9 | 4.2, -4.3, -1.7 | 22.9, 12.1, 20.5 |
+| runner-up's F output under the chain's level, worst window (mV) | 533 | 679 | 41 | 439 |
+| race figure, runner-up's highest out_buf, worst window (mV) | 1.6 | 0.9 | 3.4 | 2.0 |
+| stepping pin's swing, 0 to 1 uA (mV) | 176 | 167 | 186 | 206 |
+| stepping pin and g left to go at the window start (mV) | -0.21, -3.4 | -0.04, -1.0 | -0.78, -9.9 | -1.51, -15.3 |
 | falling pin's swing, 2.0 to 0.95 uA (mV) | -36 | -29 | -48 | -63 |
-| falling pin and g left to go at the window start (mV) | 0.08, 0.22 | 0.03, -0.40 | 0.15, 0.85 | -0.17, -1.01 |
+| falling pin and g left to go at the window start (mV) | -0.01, -0.08 | -0.05, -0.50 | 0.03, 0.40 | -0.19, -0.69 |
 | rising pin's swing, 0.5 to 1.00 uA (mV) | 32 | 26 | 38 | 38 |
 
-At fast the runner-up of the stepping window dips 4.6 mV under V_trip and its F output passes the first
-chain stage's level by 9.8 mV, and the lift step carries it back before it regenerates. That is the
-least margin of any row, and it comes from the fast corner's short ramp: without the added line the same
-window leaves 7.6 mV on the schematic.
+At fast the runner-up of the stepping window dips 4.3 mV under V_trip, and the lift step carries it back
+before it regenerates. That is the least margin of any row, and it comes from the fast corner's short
+ramp.
 
-The runner-up margin may go negative without an error, as in the power deck, whose eight inputs lie
-between 0.9 and 1.1 uA. The runner-up then crosses V_trip just before steering starts, and the lift step
-carries it back up before its own inverter has regenerated, which out_margin_mv shows.
+The runner-up margin may go negative without an error, as here and in the 3% row. The runner-up then
+crosses V_trip just before steering starts, and the lift step carries it back up before its own inverter
+has regenerated. The race figure shows how far it got: its out_buf, the output of the second chain
+stage, which swings the full 1.8 V when a channel latches, rises by at most 3.4 mV in any row's deck.
+In the near_tie deck (1.00 uA against 0.5 to 4% less, channels 2 and 3 side by side) the runner-up's
+out_buf first moves at 1%, to 0.20 V at fast, and it still returns. At 0.5% both channels latch and the
+controller flags multi, at tt and at fast, with every win bit and fb at a rail at the falling edge.
 
 The crossings of the specification's ranges beyond these corners are in
 [doc/crossings.rst](doc/crossings.rst). The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the
@@ -142,12 +154,12 @@ and the noise estimate.
 | block | file | what it does |
 |---|---|---|
 | wta8_line | cells/wta8_line.spice | line buffer, a pfet W=8 L=0.5 common-gate stage from the pin to the mirror's diode node g with its gate at vss, and the trickle pfet W=1 L=16 from vdd into the pin |
-| wta8_bias | cells/wta8_bias.spice | the trickle gates' reference, six nfets W=0.42 L=19 in series with their gates at vdd into a pfet diode W=12 L=4; no loop, 0.82 uW at tt |
+| wta8_bias | cells/wta8_bias.spice | the trickle gates' reference, six nfets W=0.42 L=19 in series with their gates at vdd into a pfet diode W=12 L=4, and a W=8 L=8 pfet decoupling tbias to vdd; no loop, 0.82 uW at tt |
 | wta8_mirror | cells/wta8_mirror.spice | self-cascode NMOS mirror, 1:1, bottom devices W=2 L=15 for 0.8% gain sigma |
-| wta8_steer | cells/wta8_steer.spice | two NMOS switches, iout to x (gate steer_b) and to vdd (gate steer) |
+| wta8_steer | cells/wta8_steer.spice | two NMOS switches W=0.42 L=1, iout to x (gate steer_b) and to vdd (gate steer) |
 | wta8_qfg | cells/wta8_qfg.spice | C1 1.47 pF, C3 0.18 pF, C2 79 fF and C_lift 20 fF from one 20 fF MIM unit; trip inverter F with an NMOS input and a long pfet pull-up, cut during precharge and in every loser once lift rises (cut = rst or (lift and fb)); starved chain to fb; resets and pseudo-resistor |
 | wta8_trip | cells/wta8_trip.spice | F, its pull-up and the first chain stage alone, as drawn in every channel; the benches' V_trip probe |
-| wta8_nand | cells/wta8_nand.spice | lift = NAND of fb[7:0], steer = pre OR lift, steer_b, and the reset drivers rst, rst_b |
+| wta8_nand | cells/wta8_nand.spice | lift = NAND of fb[7:0], steer = pre OR lift, steer_b (drivers W=6, sized for the extracted lines), and the reset drivers rst, rst_b |
 | wta8_buffer | cells/wta8_buffer.spice | three tapered inverters from fb to win |
 | wta8_strobe | cells/wta8_strobe.spice | OR of win[7:0] and about 4 ns of delay (tt), giving decided |
 | wta8_channel | cells/wta8_channel.spice | line buffer, mirror, steering, QFG cell and buffer of one channel |
@@ -158,7 +170,7 @@ and the noise estimate.
 Block figures come from the block decks under `benches/blocks/`, which simulate the schematic leaf cells, run one corner at a time with
 `make sim BENCH=qfg CORNER=tt` (no row reads them, so `signoff run` leaves them out). At tt the QFG cell
 regenerates in 5.3 ns from the fg crossing to fb, its pull-up carries 2.5 uA, its kick on fg is 0.33 V
-and its lift step is 93 mV. The NAND takes 0.50 ns from fb to steer_b and the strobe 4.3 ns from win to
+and its lift step is 93 mV. The NAND takes 0.26 ns from fb to steer_b and the strobe 4.3 ns from win to
 decided.
 
 ## Schematics
@@ -202,11 +214,13 @@ channel the cluster's MP2 takes its gate from the pull-up cut, and in the trip c
 wires of its own. The MIM unit counts and the sizes of F, its pull-up and the first chain stage are
 variables at the top of the script, and the cells in cells/ must carry the same values.
 
-The eight channels stand in a row, all in the same orientation, in two groups of four with the NAND and
-the trickle bias between channels 3 and 4 and the strobe at the right end. A channel is a column of four
-device rows. From the bottom these are the trickle pfet and the pull-up cut's gates at the input pin,
-then the line buffer beside the mirror (the W=2 L=15 pair side by side), then the steering switches, the x reset, the last chain stage and the buffer, and a top row with the trip
-cluster, the second chain stage and the fg devices. Each row sends its terminals down on m2 to a zone
+The eight channels stand in a row, all in the same orientation, in two groups of four with the NAND
+between channels 3 and 4, and the strobe and the trickle bias at the right end. A channel is a column of
+four device rows over the global lines, with its trickle pfet in a strip under them, beside the input
+pin. From the bottom the rows hold the pull-up cut's gates, then the line buffer beside the mirror (the
+W=2 L=15 pair side by side), then the steering switches, the x reset, the last chain stage and the
+buffer, and a top row with the second chain stage, the trip cluster and the fg devices. The second chain
+stage stands left of the cluster, next to the last stage's gates, to keep out_buf short. Each row sends its terminals down on m2 to a zone
 of m3 tracks below it, and m4 risers join the zones. The nwells are at vdd except the fg reset pfet's,
 which is at vpre, and every substrate tap is on vss.
 
@@ -220,12 +234,16 @@ tie.
 
 The global lines run along the bottom of the row, each only as far as its last tap. Because the NAND
 stands in the middle, fb k and fb 7-k share one line on either side of it. tbias lies between vss and
-vdd, away from every switching line. vpre, rst and rst_b lie between the fb lines, which are still
+vdd, and each trickle gate meets it from the strip below through its own via, so no tbias wiring
+crosses a switching line. When tbias rose through every channel to a trickle pfet at the top of the
+lines, the window's edges kicked it by about 15 mV a frame (doc/failures.rst). A W=8 L=8 pfet in the
+bias block decouples it to vdd. vpre, rst and rst_b lie between the fb lines, which are still
 during a window, because side by side a winner's falling fb pulled its neighbours' fb and, through C2,
 their fg down. lift runs below steer_b as well as along the top, for the pull-up cuts. steer_b lies
 4 um above lift and steer another 8 um higher, nearest the channels. The fb lines and their separators
 are on a 2.4 um pitch and the rest on 1.6 um. In the NAND block the tracks and risers take twice the
-usual pitch, for the same reason. Both steering gate risers of a channel cross both steering lines and keep 2 um from their
+usual pitch, for the same reason. out_b keeps a free track between itself and the other tracks of its
+zone. Both steering gate risers of a channel cross both steering lines and keep 2 um from their
 neighbours, so the line that each gate takes is set by one via in the placement loop. In the NAND
 block the risers of steer and steer_b stand right of the device rows, 5 um apart, so that they do not
 run beside each other, vdd or rst_b over the block's whole height.
@@ -254,7 +272,7 @@ there.
 | `make layout-caps` | extracts the core and prints the capacitance on each channel's fg and x |
 | `make layout-png` | redraws doc/wta8_core.png |
 
-The core measures 624.2 x 170.9 um (0.107 mm2) and the trip cell 71.7 um2. DRC is clean in both decks
+The core measures 624.2 x 173.3 um (0.108 mm2) and the trip cell 71.7 um2. DRC is clean in both decks
 and LVS matches for both cells (`signoff run signoff/wta8_core.toml`, which ends SIGNOFF PASS). The probed inner nets are labelled in the top cell under their flat names
 (xch0_fg, xch0_x, xch0_iout, xch0_g, xch0_xqfg_out, steer_b, lift and steer), because `signoff` rewrites a
 probe such as v(xdut.xch0.fg) to xdut.xch0_fg, and under a layout fault only labels name the nets.
@@ -265,16 +283,17 @@ included, because the models carry it.
 
 | net | each channel | spread over the eight | largest part |
 |---|---|---|---|
-| fg | 184.4 to 185.2 fF | 0.85 fF | 120.5 fF to x, parallel to C1, and 54.2 to 55.0 fF to vss |
-| x | 146.0 fF | 0.0 fF | 120.5 fF to fg |
+| fg | 183.7 to 184.5 fF | 0.85 fF | 120.4 fF to x, parallel to C1, and 53.6 to 54.4 fF to vss |
+| x | 145.8 fF | 0.0 fF | 120.4 fF to fg |
 | F's output (out) | 1.0 fF | | 0.5 fF to vss |
-| out_b | 5.2 fF | | 2.1 fF to vss |
-| g, the mirror's diode node | 35.2 fF | | 25.2 fF to vss |
-| iin, the pin | 17.7 fF | | 6.3 fF to vss |
-| fb | 58 to 79 fF | | the line to the NAND and its riser there, 3 to 4.5 fF to the next fb |
-| steer, steer_b | 137, 137 fF | | 64 and 52 fF to vss, mostly the line |
-| lift | 217 fF | | 119 fF to vss, the lines along the top and the bottom and the 16 gates of the pull-up cuts |
-| tbias | 260 fF | | the line along the row, beside the trickle gates' own 1.1 pF |
+| out_b | 4.4 fF | | 2.0 fF to vss |
+| out_buf | 10.4 fF | | 4.1 fF to vss |
+| g, the mirror's diode node | 35.0 fF | | 25.8 fF to vss |
+| iin, the pin | 14.0 to 14.8 fF | | 5.7 fF to vss |
+| fb | 55 to 71 fF | | the line to the NAND and its riser there, 3 to 4.5 fF to the next fb |
+| steer, steer_b | 135, 136 fF | | 66 and 53 fF to vss, mostly the line, and 22 fF between the two |
+| lift | 198 fF | | 109 fF to vss, the lines along the top and the bottom and the 16 gates of the pull-up cuts |
+| tbias | 166 fF | | 64 fF to vss, the line along the row, beside the trickle gates' own 1.1 pF; at most 0.4 fF from any switching net |
 
 Each unit's top plate adds about 1.6 fF of edge coupling to its bottom plate in Magic's extraction,
 which accounts for most of the fg to x figure. Of the 54 fF from fg to vss, about 15 fF is this edge
@@ -287,17 +306,34 @@ The pattern deck passes on the extracted core at every corner (`signoff run sign
 
 | corner | errors | dead time (ns) | runner-up margin (mV) | decision time (ns) |
 |---|---|---|---|---|
-| tt | 0 | 7.0 | 29.0 | 174 |
-| slow | 0 | 11.0 | 38.4 | 255.5 |
-| fast | 0 | 5.5 | 18.5 | 114.5 |
-| hot | 0 | 7.0 | 55.5 | 286.5 |
+| tt | 0 | 5.5 | 30.2 | 173 |
+| slow | 0 | 8.5 | 39.2 | 255 |
+| fast | 0 | 4.0 | 18.2 | 113.5 |
+| hot | 0 | 6.0 | 55.5 | 285.5 |
 
 Most of the dead time is F's regeneration. Its output lags the level that fg would give it at rest by
 about C_out over the output conductance of MN and the pull-up, and both scale with the pull-up current.
 The pull-up is off during precharge, which left room in the power row for two L=2.25 pfets in place of
-two L=4. On the first drawn core at tt, F's output reached 0.6 V 2.2 ns after the winner's fg crossed
-V_trip, out_b fell at 4.9 ns, fb at 5.5 ns and steer_b at 7.4 ns; the redrawn core's dead time is
-0.5 ns longer. The runner-up's lowest fg comes as the winner's fb falls,
+two L=4. The dead_time deck (`signoff sim signoff/wta8.toml dead_time`, no row) times each step of the
+winner's path in resolution's first two windows. The extracted core's first window:
+
+| step, from the winner's fg crossing V_trip (ns) | tt | slow |
+|---|---|---|
+| F's output reaches the first chain stage's level | 2.82 | 4.67 |
+| out_b falls through vdd/2 | 4.33 | 6.38 |
+| out_buf rises | 4.65 | 7.08 |
+| fb falls | 4.92 | 7.42 |
+| the NAND's fired node rises | 5.24 | 7.92 |
+| waiting falls | 5.38 | 8.16 |
+| steer rises | 5.65 | 8.58 |
+| steer_b falls | 5.80 | 8.83 |
+| lift rises | 6.09 | 9.37 |
+
+The schematic takes DEADSCH in the same window. Before the NAND's drivers were widened (fired pull-ups
+W=2, waiting pull-downs W=2, steer and steer_b drivers W=6, the release stack W=3 and steer_b's pull-up
+W=4), out_b got its free track and the second chain stage moved, the extracted core took 7.6 ns at tt and
+11.9 ns at slow, most of the excess in the NAND's fired, waiting and steering nodes. What is left is
+mostly out_b's wiring inside the trip cluster. The runner-up's lowest fg comes as the winner's fb falls,
 because the winner's kick pulls every fg down by about 1 mV through lift and the lift step follows, so
 the NAND's delay has little effect on the margin.
 
@@ -368,8 +404,10 @@ the rising edge of clk, which is the earliest that a decision can come and the w
 recovery of the clear that pre holds on the decision copy. win is checked against the same decided edge
 that captures it. decided follows the first win bit by 4.02 ns at fast and 5.50 ns at slow
 (`benches/blocks/logic.sp`, schematic), and the constraint allows 3 ns. pre must reach the core within
-3.4 ns of clk, because the core's steering switches follow it by 1.53 ns at slow within the 5 ns that
-the decision-time budget gives. The clear arcs through the decision copy are timed, and nothing is set
+3.4 ns of clk, because the core's steering switches follow it by 1.53 ns at slow in the schematic
+logic bench, within the 5 ns that the decision-time budget gives. On the extracted core the release takes
+longer: the model bench's t_rel, from the clock edge through the kit inverters to steer_b's rise, is
+6.47 ns at slow, and the decision_time row, which includes it, holds with 94.5 ns to spare. The clear arcs through the decision copy are timed, and nothing is set
 false.
 
 | figure | slow | fast |
@@ -418,10 +456,10 @@ bench at each corner (model figures from the model, transistor figures from the 
 
 | corner | C_eff (fF) | I_t (nA) | V_dif (V) | V_trip (V) | t_rel (ns) | t_inh (ns) | t_dead (ns) | decision, model (ns) | decision, transistors (ns) | error (%) | pattern, model (ns) | pattern, transistors (ns) | error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 401.7 | 18.8 | 0.557 | 0.663 | 5.17 | 14.61 | 6.18 | 239.5 | 240.8 | 0.57 | 172.2 | 172.8 | 0.40 |
-| slow | 451.9 | 11.1 | 0.728 | 0.689 | 7.36 | 22.13 | 10.32 | 354.8 | 355.5 | 0.22 | 254.6 | 254.4 | 0.08 |
-| fast | 357.8 | 20.4 | 0.395 | 0.632 | 4.24 | 11.54 | 4.18 | 154.4 | 155.9 | 1.00 | 112.0 | 113.0 | 0.96 |
-| hot | 456.3 | 11.1 | 0.844 | 0.578 | 5.33 | 14.52 | 4.14 | 400.7 | 403.0 | 0.57 | 283.4 | 285.4 | 0.72 |
+| tt | 399.4 | 19.3 | 0.558 | 0.663 | 4.57 | 14.48 | 4.53 | 237.5 | 239.2 | 0.73 | 170.6 | 171.8 | 0.71 |
+| slow | 450.4 | 11.3 | 0.729 | 0.689 | 6.47 | 21.90 | 7.43 | 352.9 | 354.3 | 0.39 | 253.0 | 253.6 | 0.23 |
+| fast | 356.0 | 22.1 | 0.396 | 0.632 | 3.78 | 11.48 | 3.08 | 153.0 | 154.8 | 1.14 | 110.9 | 112.3 | 1.27 |
+| hot | 454.4 | 11.4 | 0.845 | 0.578 | 4.71 | 14.39 | 2.59 | 398.5 | 401.4 | 0.73 | 281.7 | 284.4 | 0.96 |
 
 The fitted I_t is the trickle less what the benches' 100 Mohm source resistance takes from each pin
 (about 9 to 12 nA at the pin's level), because the compared cases carry the same resistance. Taken from
@@ -443,6 +481,7 @@ make demo              # the pattern through the whole circuit at tt: winner, in
 make layout            # the drawn core and trip cell, build/layout/*.gds
 make layout-caps       # each channel's extracted capacitance on fg and x, and its spread
 make leakage-table     # off-state leakage of every device on x, fg and iout at fast and hot
+make offset-budget     # one channel's offset sigma group by group at tt and fast, outside CI (about 9 minutes)
 make controller-bench  # the controller around the model in Icarus, with the reset test
 make flow              # the controller through OpenROAD, timed at slow and fast
 make test              # the tests below, then signoff run, whole, on each configuration in signoff/
@@ -457,7 +496,10 @@ the tests of the project's own measurements against inputs of known answer: `tes
 window judge of the decks (`benches/common/judge.ctl`) with waveform stand-ins, `tests/model.tcl` the
 model bench, `tests/controller.tcl` the controller bench's reading, `tests/flow.tcl` the flow's report
 readers, `tests/noise.tcl` the noise estimate, `tests/datasheet.tcl` the sweeps' collection,
-`tests/line.tcl` the input_step deck's line figures (`benches/common/line.ctl`) and
+`tests/line.tcl` the input_step deck's line figures (`benches/common/line.ctl`), `tests/near_tie.tcl`
+the near_tie deck's reading (`benches/common/near_tie.ctl`), `tests/dead_time.tcl` the dead_time deck's
+step times (`benches/common/dead_time.ctl`), `tests/tbias.tcl` the tbias excursion
+(`benches/common/excursion.ctl`), `tests/offset_budget.tcl` the offset budget and
 `tests/leakage_table.tcl` the leakage table, and then come the tests of the capacitance report and of
 the schematic check. It prints each channel's extracted capacitance and the leakage table. The tests need the project's sign-off command `signoff`, which supplies the kit's models,
 corners and mismatch seeds to the decks and extracts the drawn cells. Only SIGNOFF PASS, its last line,
@@ -473,7 +515,7 @@ Five planted faults run in `signoff run`, each a patch applied to a copy.
 | patch | slip | caught by |
 |---|---|---|
 | `tests/faults/swapped_steering.patch` | channel 3's steering gates exchanged in the schematic and the layout alike, with `make layout` | function_typical on the extracted core (LVS still matches) |
-| `tests/faults/c3_units_extra.patch` | C3 with four units too many in every channel, in the cell and the layout script alike, with `make layout` | decision_time at hot (494 ns) |
+| `tests/faults/c3_units_extra.patch` | C3 with four units too many in every channel, in the cell and the layout script alike, with `make layout` | decision_time at hot (493.5 ns) |
 | `tests/faults/trickle_gate_on_vdd.patch` | channel 3's trickle gate joined to the vdd line instead of tbias, in the schematic and the layout alike, with `make layout` | input_step at every corner, where channel 3's line is still 0.41 to 0.44 V short when its window opens (LVS still matches) |
 | `tests/faults/multi_from_decided.patch` | multi decoded from the decision copy, which precharge clears, instead of the frame copy | controller_bench (the tie cases) |
 | `tests/faults/fb_via_missing.patch` | channel 5's fb via left out of the layout alone, with `make layout` | LVS of `signoff/wta8_core.toml` |
