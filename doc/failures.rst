@@ -261,7 +261,7 @@ Controller errors in the dead_time deck at slow
   The dead_time deck runs resolution's first two windows with a 0.05 ns step. At slow it reports two
   controller errors, one a window: after the falling edge result_valid is high but result_index reads
   0 and 4 where 2 and 6 are due, while the live index, valid and the win bits are right. A 0.1 ns step
-  gives the same, and the resolution deck, with the same two windows and a 0.5 ns step, gives none at
-  slow. The cause was not found. The co-simulated controller's result_index bit 1 is the only output
+  gives the same, the resolution deck, with the same two windows and a 0.5 ns step, gives none at
+  slow, and the schematic of the core with the 0.05 ns step gives none either. The cause was not found. The co-simulated controller's result_index bit 1 is the only output
   that goes wrong, so the fine step in d_cosim is suspected. The deck's step figures read only the
   analog nets, and it has no row. It stays listed in ``signoff/pending`` as dead_time_controller_slow.

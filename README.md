@@ -317,23 +317,24 @@ The pull-up is off during precharge, which left room in the power row for two L=
 two L=4. The dead_time deck (`signoff sim signoff/wta8.toml dead_time`, no row) times each step of the
 winner's path in resolution's first two windows. The extracted core's first window:
 
-| step, from the winner's fg crossing V_trip (ns) | tt | slow |
-|---|---|---|
-| F's output reaches the first chain stage's level | 2.82 | 4.67 |
-| out_b falls through vdd/2 | 4.33 | 6.38 |
-| out_buf rises | 4.65 | 7.08 |
-| fb falls | 4.92 | 7.42 |
-| the NAND's fired node rises | 5.24 | 7.92 |
-| waiting falls | 5.38 | 8.16 |
-| steer rises | 5.65 | 8.58 |
-| steer_b falls | 5.80 | 8.83 |
-| lift rises | 6.09 | 9.37 |
+| step, from the winner's fg crossing V_trip (ns) | tt, extracted | tt, schematic | slow, extracted | slow, schematic |
+|---|---|---|---|---|
+| F's output reaches the first chain stage's level | 2.82 | 2.60 | 4.67 | 4.13 |
+| out_b falls through vdd/2 | 4.33 | 3.42 | 6.38 | 5.02 |
+| out_buf rises | 4.65 | 3.53 | 7.08 | 5.33 |
+| fb falls | 4.92 | 3.66 | 7.42 | 5.50 |
+| the NAND's fired node rises | 5.24 | 3.74 | 7.92 | 5.63 |
+| waiting falls | 5.38 | 3.78 | 8.16 | 5.69 |
+| steer rises | 5.65 | 3.85 | 8.58 | 5.80 |
+| steer_b falls | 5.80 | 3.88 | 8.83 | 5.82 |
+| lift rises | 6.09 | 4.08 | 9.37 | 6.24 |
 
-The schematic takes DEADSCH in the same window. Before the NAND's drivers were widened (fired pull-ups
+The schematic column is the same deck with `--schematic`. Before the NAND's drivers were widened (fired pull-ups
 W=2, waiting pull-downs W=2, steer and steer_b drivers W=6, the release stack W=3 and steer_b's pull-up
 W=4), out_b got its free track and the second chain stage moved, the extracted core took 7.6 ns at tt and
-11.9 ns at slow, most of the excess in the NAND's fired, waiting and steering nodes. What is left is
-mostly out_b's wiring inside the trip cluster. The runner-up's lowest fg comes as the winner's fb falls,
+11.9 ns at slow, most of the excess in the NAND's fired, waiting and steering nodes. Of the 1.9 ns that the extracted
+core still adds at tt, 0.7 ns is out_b's wiring inside the trip cluster and 0.7 ns the NAND and the
+steering lines. The runner-up's lowest fg comes as the winner's fb falls,
 because the winner's kick pulls every fg down by about 1 mV through lift and the lift step follows, so
 the NAND's delay has little effect on the margin.
 
