@@ -3,6 +3,8 @@
 # deck reads its decision time one step later than the known deck, from where floor() puts the window
 # start, so it keeps 1 ns.
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tests standin.tcl]
+set label judge
 set cases_dir [file join $root tests cases judge]
 set work [file join $root build judge]
 file mkdir $work
@@ -11,17 +13,7 @@ file copy -force [file join $cases_dir stub.spice] $work
 # the other cases are the known deck, or its stand-ins, with a few edits each
 proc edited {file name edits} {
     global cases_dir
-    set handle [open [file join $cases_dir $file]]
-    set text [read $handle]
-    close $handle
-    foreach {from to} $edits {
-        if {[string first $from $text] < 0} {
-            puts stderr "judge: the edit for $name matched nothing in $file: $from"
-            exit 1
-        }
-        set text [string map [list $from $to] $text]
-    }
-    return $text
+    edited_text [slurp [file join $cases_dir $file]] $name $edits
 }
 proc derive {name edits {stub_edits {}}} {
     global work
@@ -84,43 +76,11 @@ set cases [list \
 set missing_nets {missing probe_out missing_iout xdut.xch5.iout missing_out xdut.xch3.xqfg.out
     missing_lift xdut.lift missing_out_b probe_out_b missing_out_buf xdut.xch3.xqfg.out_buf}
 
-set passed 0
-set failed 0
 foreach {name expected} $cases {
-    set crashed [catch {exec ngspice -b $name.sp 2>@1} log]
-    set figures {}
-    foreach line [split $log \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> figure value]} {
-            dict set figures $figure $value
-        }
-    }
-    set problems {}
     if {[dict exists $missing_nets $name]} {
-        # a missing input net must show as an ngspice error, which voids the run
-        set net [string map {. \\.} [dict get $missing_nets $name]]
-        if {![regexp "Error: RHS \"v\\($net\\)" $log]} {
-            lappend problems "no error for the missing [dict get $missing_nets $name]"
-        }
+        expect_error $name [dict get $missing_nets $name]
     } else {
-        if {[regexp {Error} $log] || $crashed} {
-            lappend problems "ngspice reported an error"
-        }
-        dict for {figure want} $expected {
-            lassign $want value tolerance
-            if {$tolerance eq ""} { set tolerance 0 }
-            if {![dict exists $figures $figure] || ![string is double -strict [dict get $figures $figure]]} {
-                lappend problems "$figure not printed"
-            } elseif {abs([dict get $figures $figure] - $value) > $tolerance} {
-                lappend problems "$figure = [dict get $figures $figure], expected $value"
-            }
-        }
-    }
-    if {[llength $problems]} {
-        puts "FAIL $name: [join $problems {; }]"
-        incr failed
-    } else {
-        puts "ok   $name"
-        incr passed
+        expect $name $expected 0
     }
 }
 puts "judge: $passed passed, $failed failed"

@@ -1,18 +1,13 @@
 # Line tests: the input_step deck's own parameters and control block, with a fixed V_trip in place of the
 # window judge, run on the waveform stand-ins of tests/cases/line through benches/common/line.ctl
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root tests check.tcl]
+source [file join $root tests standin.tcl]
+set label line
 set cases_dir [file join $root tests cases line]
 set work [file join $root build line_tests]
 file delete -force $work
 file mkdir $work
 
-proc slurp {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 # stand-ins followed by the deck's lines
 set deck [slurp [file join $root benches input_step.sp]]
@@ -30,60 +25,7 @@ set control [string map [list $judge "let vtrip = 0.6" {$ROOT} $root] $control]
 set known "[slurp [file join $cases_dir known.sp]]\n$params\n$csparam\n$control\n.end\n"
 
 proc derive {name edits} {
-    global known work
-    set text $known
-    foreach {from to} $edits {
-        if {[string first $from $text] < 0} {
-            puts stderr "line: the edit for $name matched nothing: $from"
-            exit 1
-        }
-        set text [string map [list $from $to] $text]
-    }
-    set handle [open [file join $work $name.sp] w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
-proc run {name} {
-    global work
-    catch {exec ngspice -b [file join $work $name.sp] 2>@1} log
-    set figures {}
-    foreach line [split $log \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> figure value] && [string is double -strict $value]} {
-            dict set figures $figure $value
-        }
-    }
-    return [list $log $figures]
-}
-
-# figures against their known values, and no ngspice error
-proc expect {name wanted} {
-    lassign [run $name] log figures
-    set problems {}
-    if {[regexp -line {^.*Error.*$} $log line]} {
-        lappend problems $line
-    }
-    dict for {figure value} $wanted {
-        if {![dict exists $figures $figure]} {
-            lappend problems "$figure not printed"
-        } elseif {abs([dict get $figures $figure] - $value) > 0.01} {
-            lappend problems "$figure = [dict get $figures $figure], expected $value"
-        }
-    }
-    check $name [expr {[llength $problems] == 0}] [join $problems {; }]
-}
-
-# an ngspice error naming the vector, and none of the figures that would read it
-proc expect_error {name vector unprinted} {
-    lassign [run $name] log figures
-    set pattern "Error: RHS \"v\\([string map {. \\.} $vector]\\)\" invalid"
-    set printed {}
-    foreach figure $unprinted {
-        if {[dict exists $figures $figure]} {
-            lappend printed $figure
-        }
-    }
-    check $name [expr {[regexp $pattern $log] && [llength $printed] == 0}] "error for $vector: [regexp $pattern $log], printed: $printed"
+    write_deck $name [edited_text $::known $name $edits]
 }
 
 set levels {

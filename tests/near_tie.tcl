@@ -1,5 +1,7 @@
 # Near-tie reading tests: run each stand-in deck through benches/common/near_tie.ctl and compare.
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tests standin.tcl]
+set label near_tie
 set cases_dir [file join $root tests cases near_tie]
 set work [file join $root build near_tie]
 file mkdir $work
@@ -7,20 +9,8 @@ file copy -force [file join $cases_dir known.sp] [file join $cases_dir swapped.s
 
 # the other cases are the known deck with a few edits each
 proc derive {name edits} {
-    global cases_dir work
-    set handle [open [file join $cases_dir known.sp]]
-    set text [read $handle]
-    close $handle
-    foreach {from to} $edits {
-        if {[string first $from $text] < 0} {
-            puts stderr "near_tie: the edit for $name matched nothing in known.sp: $from"
-            exit 1
-        }
-        set text [string map [list $from $to] $text]
-    }
-    set handle [open [file join $work $name.sp] w]
-    puts -nonewline $handle $text
-    close $handle
+    global cases_dir
+    write_deck $name [edited_text [slurp [file join $cases_dir known.sp]] $name $edits]
 }
 
 # the 1.0% window's error moved up to 2.5%, the 2.0% race figure doubled and fb5 moved halfway to vdd
@@ -72,42 +62,11 @@ set missing_nets {missing_win win5 missing_fb xdut.fb4 missing_multi multi
     missing_out_buf xdut.xch3.xqfg.out_buf short_list near_tie_lists_differ
     short_run near_tie_window_outside_run}
 
-set passed 0
-set failed 0
 foreach {name expected} $cases {
-    set crashed [catch {exec ngspice -b $name.sp 2>@1} log]
-    set figures {}
-    foreach line [split $log \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> figure value]} {
-            dict set figures $figure $value
-        }
-    }
-    set problems {}
     if {[dict exists $missing_nets $name]} {
-        set net [string map {. \\.} [dict get $missing_nets $name]]
-        if {![regexp "Error: RHS \"v\\($net\\)" $log]} {
-            lappend problems "no error for the missing [dict get $missing_nets $name]"
-        }
+        expect_error $name [dict get $missing_nets $name]
     } else {
-        if {[regexp {Error} $log] || $crashed} {
-            lappend problems "ngspice reported an error"
-        }
-        dict for {figure want} $expected {
-            lassign $want value tolerance
-            if {$tolerance eq ""} { set tolerance 0 }
-            if {![dict exists $figures $figure] || ![string is double -strict [dict get $figures $figure]]} {
-                lappend problems "$figure not printed"
-            } elseif {abs([dict get $figures $figure] - $value) > $tolerance} {
-                lappend problems "$figure = [dict get $figures $figure], expected $value"
-            }
-        }
-    }
-    if {[llength $problems]} {
-        puts "FAIL $name: [join $problems {; }]"
-        incr failed
-    } else {
-        puts "ok   $name"
-        incr passed
+        expect $name $expected 0
     }
 }
 puts "near_tie: $passed passed, $failed failed"

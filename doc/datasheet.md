@@ -72,37 +72,40 @@ each of their corners.
 | function_typical, every channel wins in turn (errors) | 0 | 0 | | | | extracted |
 | resolution, 1.00 against 0.95 uA (errors) | 0 | 0 | | | | extracted |
 | resolution_mismatch, 1.00 against 0.92 uA (errors) | 0 | 0 | 0 | 0 | 0 | extracted, with the kit's mismatch |
-| decision_time, top input 1 uA (ns) | 450 | 242 | 357 | 157 | 404 | extracted |
+| decision_time, top input 1 uA (ns) | 450 | 240.5 | 355.5 | 156 | 402.5 | extracted |
 | hot_leakage, all inputs zero for 1 us (trips) | 0 | | | 0 | | extracted |
-| power, 1 MHz, inputs 0.9 to 1.1 uA (uW) | 40 | 31.2 | | | | extracted |
-| model_agreement, decision time (%) | 10 | 0.57 | 0.22 | 1.00 | 0.57 | model against extracted |
+| power, 1 MHz, inputs 0.9 to 1.1 uA (uW) | 40 | 30.9 | | | | extracted |
+| model_agreement, decision time (%) | 10 | 0.73 | 0.39 | 1.14 | 0.73 | model against extracted |
 | controller_bench (failures) | 0 | 0 | | | | Icarus, controller and model |
 | controller_slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.109 | | | | routed controller, OpenSTA |
 | controller_routed, routing DRC and antenna (violations) | 0 | 0 | | | | routed controller |
-| resolution_3pct, stretch, 1.00 against 0.97 uA (errors) | 0 | 1 | | | | extracted, with the kit's mismatch |
+| resolution_3pct, stretch, 1.00 against 0.97 uA (errors) | 0 | 0 | | | | extracted, with the kit's mismatch |
 | clock_2mhz, stretch, the pattern at 2 MHz (errors) | 0 | 0 | | | | extracted |
 
-The 3% stretch row gates nothing. Three of its 16 seeds end a window with two winners, and it stays in
-as a listed miss.
+The 3% stretch row gates nothing. Its 16 seeds have no error, but 3% stands only 1.6 to 2 pair sigmas
+clear of the dead zone (see Offset), so a larger sample would show misses and the figure is not claimed.
 
-The project's own rows hold the input line and the leakage. They are not the specification's, and
-once met they gate CI like the rest.
+The project's own rows hold the input line, the trickle bias, near-ties, 5% under mismatch and the
+leakage. They are not the specification's, and once met they gate CI like the rest.
 
 | row | limit | tt | slow | fast | hot | source |
 |---|---|---|---|---|---|---|
 | input_step, steps behind 1 pF more on every input (errors) | 0 | 0 | 0 | 0 | 0 | extracted |
+| resolution_5pct_mismatch, 1.00 against 0.95 uA (errors) | 0 | 0 | 0 | 0 | 0 | extracted, with the kit's mismatch |
+| near_tie, win bits and fb off the rails at a falling edge (nodes) | 0 | 0 | | 0 | | extracted |
+| tbias_excursion, the trickle bias over a frame (mV) | 2 | 0.41 | 0.39 | 0.48 | 0.48 | extracted |
 | line_charge, charge lacking after a step from zero behind 1.1 pF (ns x I) | 3 | 1.17 | | | | schematic leaf cells |
 | line_charge_hot, stretch, the same at hot (ns x I) | 5 | | | | 6.04 | schematic leaf cells |
 | line_saturation, line buffer V_SD at 1 uA (mV) | at least 100 | 298 | 357 | 197 | 138 | schematic leaf cells |
 | line_headroom, pin under vdd - 0.35 V at 2 uA (mV) | at least 0 | | 52 | | | schematic leaf cells |
 | trickle_fast, mean trickle (nA) | 35 | | | 31.3 | | schematic leaf cells |
-| trickle_mismatch, sigma of the eight trickles against 1 uA (%, 16 seeds) | 0.3 | | | 0.064 | | schematic leaf cells, with the kit's mismatch |
+| trickle_mismatch, sigma of the eight trickles against 1 uA (%, 16 seeds) | 0.3 | | | 0.073 | | schematic leaf cells, with the kit's mismatch |
 | off_leakage, worst off device on x, fg or iout against 1 uA (%) | 0.5 | | | 0.036 | 0.046 | schematic leaf cells |
 
 line_charge_hot is missed and listed in signoff/pending. The trickle that would meet it, about 25 nA at
 hot, would pass 35 nA at fast.
 
-The drawn core measures 624.2 x 170.9 um (0.107 mm2), with eight identical channels in one orientation
+The drawn core measures 624.2 x 173.3 um (0.108 mm2), with eight identical channels in one orientation
 and one 3 x 3 um MIM unit for every capacitor.
 
 ![drawn core](wta8_core.png)
@@ -150,29 +153,89 @@ the decision 242 ns at every point. Mismatch is not included here, so these marg
 it. The resolution_mismatch row holds 8% over 16 seeds at every corner, and the 3% stretch row misses in
 three seeds of 16.
 
+## Near-ties
+
+The near_tie deck puts channels 2 and 3, side by side, at 1.00 uA against 0.5 to 4% less, one separation
+a window, with the larger input alternating between them. From 1% upward every window ends with the
+single right winner at tt and at fast. At 0.5% both channels latch, and the controller flags multi after
+the falling edge. In every window every win bit and fb is within 10% of vdd of a rail 2 ns before the
+falling edge (the near_tie row), so a near-tie ends either decided or flagged, never with a win bit at
+a middle level.
+
+| separation (%) | 0.5 | 1 | 1.5 | 2 | 2.5 | 3 | 4 |
+|---|---|---|---|---|---|---|---|
+| outcome at tt and fast | both latch, multi | one winner | one winner | one winner | one winner | one winner | one winner |
+| race figure at tt (mV) | latched | 1.9 | 1.4 | 1.4 | 1.3 | 1.4 | 1.3 |
+| race figure at fast (mV) | latched | 199 | 26 | 4.7 | 2.0 | 1.6 | 1.4 |
+
+The race figure is the runner-up's highest out_buf, the output of its second chain stage, which swings
+the full supply when a channel latches. A runner-up whose fg dips under V_trip before steering starts
+shows a negative margin, and the lift step carries it back before its own inverter regenerates. The
+race figure tells how far it got, and it stays under 3.4 mV in every row's deck. From `signoff run
+signoff/wta8.toml` (extracted core, no mismatch).
+
+## Offset
+
+`make offset-budget` runs one channel's schematic leaf cells with one group's mismatch on at a time, at
+tt and fast with fixed seeds (128 channels at tt, 48 at fast), and takes each group's sigma of the time
+to fb at 1 uA as an input offset in percent of 1 uA. Its sampling error is about 6% of each figure at
+tt and 11% at fast. The tables are in `doc/datasheet/offset_budget_l03.csv` and
+`doc/datasheet/offset_budget_l1.csv`, written by that target with the steering switches at L 0.3 and
+at L 1.
+
+| group (offset sigma, % of 1 uA) | tt, L 0.3 | fast, L 0.3 | tt, L 1 | fast, L 1 |
+|---|---|---|---|---|
+| mirror bottom pair (M1, M3) | 0.619 | 0.550 | 0.619 | 0.552 |
+| trip nfet MN | 0.541 | 0.835 | 0.541 | 0.838 |
+| steering switches | 0.185 | 0.292 | 0.069 | 0.110 |
+| mirror top pair (M2, M4) | 0.199 | 0.180 | 0.200 | 0.181 |
+| first chain stage and pull-up cut gate | 0.171 | 0.329 | 0.171 | 0.331 |
+| pull-up pfets MP1, MP2 | 0.141 | 0.194 | 0.141 | 0.195 |
+| trickle pfet | 0.058 | 0.049 | 0.058 | 0.049 |
+| MIM capacitors | 0.035 | 0.036 | 0.035 | 0.036 |
+| resets and pseudo-resistor | 0.019 | 0.024 | 0.019 | 0.024 |
+| line buffer | 0.003 | 0.002 | 0.003 | 0.002 |
+| later chain stages and win buffer | 0.005 | 0.013 | 0.005 | 0.013 |
+| one channel, every group on | 0.914 | 1.114 | 0.886 | 1.072 |
+| a pair | 1.292 | 1.576 | 1.254 | 1.517 |
+
+MN's share is its threshold sigma over vpre - V_trip, which is only about 0.37 V at fast. The steering
+switches' share is the charge that their threshold difference moves between iout and x when the window
+opens. At L 1 it falls to 0.069% at tt. On the schematic iout carries about 9 fF; the extracted core
+adds about 16 fF of wiring there, so the switches' share on the drawn core is larger than these
+figures, and the offset budget has not been run on the extracted core. The bias branch is common to
+every channel and stays off.
+
+The dead zone, the separation under which the runner-up latches as well, is 0.5 to 1% (Near-ties). At
+tt a pair's sigma is 1.25%, so 5% stands 3.2 to 3.6 pair sigmas clear of the dead zone, and at fast,
+with 1.52%, 2.6 to 3.0. The resolution_5pct_mismatch row has no error in 16 seeds at any corner. 3%
+stands 1.6 to 2 pair sigmas clear at tt, so about one seed in ten to twenty should miss, and three sigma
+at 3% would need a channel sigma under about 0.59%, below the mirror's bottom pair alone. The mirror
+cannot grow (four times its area puts about 2 pF on g), and a larger MN costs regeneration and the 5%
+margin, so neither changes.
+
 ## Dead-time budget
 
 A runner-up a fraction d below the winner is safe when d - t_dead / t_w exceeds about three times the
 crossing-time sigma between two channels, where t_w is the winner's ramp. Every channel integrates its
-input and the trickle, so in the ramp 1.00 against 0.92 uA is only 0.08 / (1 + I_t) apart, and the
-trickle's own mismatch joins the pair sigma. The mismatch budget is 1.6% between two channels (mirror
-0.85% a side, V_trip 1.7 mV, MIM under 0.1%), and the eight trickles spread by at most 0.064% of 1 uA
-(the trickle_mismatch row), which makes 1.603%.
+input and the trickle, so in the ramp 1.00 against 0.92 uA is only 0.08 / (1 + I_t) apart. The table
+takes the design budget of 1.603% a pair (mirror 0.85% a side, V_trip 1.7 mV, MIM under 0.1%, the
+trickles' 0.064%).
 
 | figure | tt | slow | fast | hot |
 |---|---|---|---|---|
 | trickle I_t (nA, line bench) | 29.3 | 22.7 | 31.3 | 20.6 |
 | separation in the ramp, 1.00 against 0.92 uA (%) | 7.77 | 7.82 | 7.76 | 7.84 |
-| ramp at 1 uA, C_eff V_dif / (I + I_t) (ns, model bench) | 219.7 | 325.3 | 138.6 | 380.8 |
+| ramp at 1 uA, C_eff V_dif / (I + I_t) (ns, model bench) | 218.5 | 324.5 | 137.8 | 379.5 |
 | dead time the budget allows, (d - 3 sigma) t_w (ns) | 6.5 | 9.8 | 4.1 | 11.5 |
-| dead time at 1 uA (ns, decision deck, extracted) | 7.0 | 11.0 | 5.0 | 6.5 |
-| margin the budget leaves (ns) | -0.5 | -1.2 | -0.9 | 5.0 |
-| separation left at the runner-up's crossing, in pair sigmas | 2.86 | 2.77 | 2.59 | 3.83 |
-| runner-up margin, worst of 16 seeds (mV, resolution_mismatch) | 9.7 | 13.7 | 3.3 | 35.8 |
+| dead time at 1 uA (ns, decision deck, extracted) | 5.5 | 8.5 | 4.0 | 5.0 |
+| margin the budget leaves (ns) | 1.0 | 1.3 | 0.1 | 6.5 |
+| separation left at the runner-up's crossing, in pair sigmas | 3.28 | 3.24 | 3.03 | 4.07 |
+| runner-up margin, worst of 16 seeds (mV, resolution_mismatch) | 17.7 | 22.0 | 9.3 | 38.6 |
 
-The dead time the budget allows is about 1 ns short of the measured one at tt, slow and fast, so the 8%
-row holds 2.6 to 2.9 sigma there rather than three. All 16 seeds pass at every corner, and the least
-margin is at fast, where the ramp is shortest.
+With the NAND's wider drivers the 8% row now holds three sigma at every corner by this budget, which
+counts the whole dead time against the runner-up. The near_tie deck shows that the lift step rescues a
+runner-up well inside t_dead / t_w (2.5% at tt), so the real dead zone is the 0.5 to 1% above.
 
 ## Power
 
