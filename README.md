@@ -111,7 +111,8 @@ ramp, where iout fell at 2.46 mV/ns.
 
 Over the 16 seeds of the 8% mismatch row the runner-up margin is 17.7 to 31.8 mV at tt, 22.0 to 41.3 mV
 at slow, 9.3 to 22.6 mV at fast and 38.6 to 55.4 mV at hot, and the decision time reaches 407.5 ns at
-hot. In the 5% row under mismatch it is 0.9 to 15.3 mV at tt, MARGIN5_OTHERS. The 3% stretch row has no
+hot. In the 5% row under mismatch it is 0.9 to 15.3 mV at tt, 0.5 to 19.9 mV at slow, -2.6 to 10.9 mV at
+fast and 14.1 to 31.2 mV at hot, with a race figure of at most 3.2 mV. The 3% stretch row has no
 error in its 16 seeds, with margins from -10.1 to 4.4 mV and a race figure of at most 1.7 mV. By the
 offset budget (datasheet, Offset) a pair's sigma is 1.25% of 1 uA at tt, so 3% stands only 1.6 to 2
 pair sigmas clear of the dead zone, and a larger sample than 16 seeds would show misses.

@@ -220,7 +220,7 @@ A runner-up a fraction d below the winner is safe when d - t_dead / t_w exceeds 
 crossing-time sigma between two channels, where t_w is the winner's ramp. Every channel integrates its
 input and the trickle, so in the ramp 1.00 against 0.92 uA is only 0.08 / (1 + I_t) apart. The table
 takes the design budget of 1.603% a pair (mirror 0.85% a side, V_trip 1.7 mV, MIM under 0.1%, the
-trickles' 0.064%).
+trickles' 0.073%, by the trickle_mismatch row).
 
 | figure | tt | slow | fast | hot |
 |---|---|---|---|---|
@@ -332,10 +332,10 @@ from. The fitted I_t is the trickle less what the benches' 100 Mohm source resis
 
 | corner | C_eff (fF) | I_t (nA) | V_dif (V) | V_trip (V) | t_rel (ns) | t_inh (ns) | t_dead (ns) | model (ns) | extracted (ns) | error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 401.7 | 18.8 | 0.557 | 0.663 | 5.17 | 14.61 | 6.18 | 239.5 | 240.8 | 0.57 |
-| slow | 451.9 | 11.1 | 0.728 | 0.689 | 7.36 | 22.13 | 10.32 | 354.8 | 355.5 | 0.22 |
-| fast | 357.8 | 20.4 | 0.395 | 0.632 | 4.24 | 11.54 | 4.18 | 154.4 | 155.9 | 1.00 |
-| hot | 456.3 | 11.1 | 0.844 | 0.578 | 5.33 | 14.52 | 4.14 | 400.7 | 403.0 | 0.57 |
+| tt | 399.4 | 19.3 | 0.558 | 0.663 | 4.57 | 14.48 | 4.53 | 237.5 | 239.2 | 0.73 |
+| slow | 450.4 | 11.3 | 0.729 | 0.689 | 6.47 | 21.90 | 7.43 | 352.9 | 354.3 | 0.39 |
+| fast | 356.0 | 22.1 | 0.396 | 0.632 | 3.78 | 11.48 | 3.08 | 153.0 | 154.8 | 1.14 |
+| hot | 454.4 | 11.4 | 0.845 | 0.578 | 4.71 | 14.39 | 2.59 | 398.5 | 401.4 | 0.73 |
 
 From the model bench (`scripts/model_bench.tcl`, run by `signoff run` at each corner and collected
 into `doc/datasheet/model.csv` by `make datasheet-sweeps`). The decision times are from the clock edge
