@@ -531,10 +531,10 @@ row.
 
 | item | figure |
 |---|---|
-| resolution_3pct, stretch | 1 error in each of seeds 1, 9 and 14 of 16 at tt, where the runner-up latches as well (its fg ends 318 to 407 mV below V_trip) on the extracted core. The other 13 seeds give no error, with runner-up margins from -11.8 to 3.0 mV, so the lift step rescues several of them. Before the trickle one seed missed: the trickle shrinks 3% to 2.9%. |
 | line_charge_hot, stretch | 6.04 ns x I of charge still lacking after a step from zero at hot, against 5 ns, from the mirror's diode node; the four attempts are in doc/failures.rst |
-| line_saturation at the fs hot crossing | the buffer has 70 mV of V_SD at 1 uA (fs, 1.62 V, 125 C), under its 0.1 V; input_step still has no error there, with a runner-up margin of -10.5 mV rescued by the lift step (doc/crossings.rst) |
-| warm_up | the power-up warm-up of design review R23, not built yet |
+| line_saturation at the fs hot crossing | the buffer has 70 mV of V_SD at 1 uA (fs, 1.62 V, 125 C), under its 0.1 V; input_step had no error there on the core before the steering switches and the NAND changed, with a runner-up margin of -10.5 mV rescued by the lift step (doc/crossings.rst) |
+| warm_up | the power-up warm-up of design review R23 and R34, not built yet |
+| dead_time_controller_slow | the dead_time deck, which has no row, reports two controller errors at slow with its 0.05 ns step (result_index bit 1 low after the falling edge); the cause is not found (doc/failures.rst) |
 
 A whole `.ci/run` on a clean clone took 11 minutes on 8 cores (`make test` 660 s, of which the spec
 rows of signoff/wta8.toml took 461 s and its four faults 136 s). The input_step deck at four corners and

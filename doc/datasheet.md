@@ -116,7 +116,7 @@ The time from the clock edge to valid follows the ramp, t = t_rel + C_eff V_dif 
 where I is the top input and I_t the trickle. The points below are the extracted core and the lines are the model with its parameters
 from the same corner. The sweep uses a 2 us clock so that the 0.5 uA points decide inside the window.
 With a 1 MHz clock the window closes 500 ns after the edge. By the model, the top input must then be at
-least 0.45 uA at tt, 0.69 uA at slow, 0.27 uA at fast and 0.79 uA at hot for a decision inside it.
+least 0.44 uA at tt, 0.68 uA at slow, 0.27 uA at fast and 0.79 uA at hot for a decision inside it.
 
 ![decision time against the top input](datasheet/decision_time.png)
 
@@ -125,11 +125,11 @@ and `doc/datasheet/model.csv` (the model bench at each corner).
 
 | top input (uA) | tt | slow | fast | hot |
 |---|---|---|---|---|
-| 0.5 | 454 (451.2) | 675.5 (673.0) | 290 (287.5) | 775.5 (773.2) |
-| 0.7 | 334 (331.2) | 494.5 (492.0) | 215 (212.0) | 564.5 (561.3) |
-| 1.0 | 242 (239.5) | 357 (354.8) | 157 (154.3) | 404.5 (400.6) |
-| 1.4 | 180 (177.5) | 264 (262.6) | 118 (115.3) | 296.5 (292.7) |
-| 2.0 | 132.5 (130.7) | 194 (193.0) | 88 (85.8) | 215 (211.3) |
+| 0.5 | 450 (447.8) | 672.5 (670.3) | 287 (284.9) | 771.5 (769.6) |
+| 0.7 | 331.5 (328.6) | 492.5 (489.8) | 213 (210.2) | 562 (558.6) |
+| 1.0 | 240.5 (237.5) | 355.5 (352.9) | 156 (153.0) | 402.5 (398.5) |
+| 1.4 | 178.5 (175.9) | 263 (260.9) | 117 (114.3) | 295.5 (291.0) |
+| 2.0 | 132 (129.3) | 193.5 (191.5) | 87.5 (84.9) | 214 (209.9) |
 
 Decision time in ns, extracted core on a 0.5 ns grid, with the model's figure in parentheses. The
 runner-up carries 0.8 of the top input and every point has a single, correct winner.
@@ -137,21 +137,21 @@ runner-up carries 0.8 of the top input and every point has a single, correct win
 ## Resolution
 
 The runner-up's margin is the lowest level of its fg above the trip point during the window. It grows by
-about 5.6 mV for every percent of separation at tt. Below about 3% the runner-up crosses V_trip before
+about 5.5 mV for every percent of separation at tt. Below about 3% the runner-up crosses V_trip before
 steering starts, and the lift step alone carries it back before its own inverter regenerates, which is
-why the 2% point still has no error.
+why the 2% point still has no error (see Near-ties for how far such a runner-up gets).
 
 ![runner-up margin against separation](datasheet/margin_separation.png)
 
 | runner-up below the top (%) | 2 | 3 | 4 | 5 | 6 | 8 | 10 |
 |---|---|---|---|---|---|---|---|
-| runner-up margin (mV) | -3.9 | 0.8 | 6.3 | 11.8 | 17.4 | 28.6 | 39.9 |
+| runner-up margin (mV) | -3.6 | 1.8 | 7.2 | 12.7 | 18.2 | 29.3 | 40.6 |
 | errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
-At tt with the top input at 1.00 uA (extracted core, `make datasheet-sweeps`). The dead time is 7 ns and
-the decision 242 ns at every point. Mismatch is not included here, so these margins are what is left for
-it. The resolution_mismatch row holds 8% over 16 seeds at every corner, and the 3% stretch row misses in
-three seeds of 16.
+At tt with the top input at 1.00 uA (extracted core, `make datasheet-sweeps`). The dead time is 5.5 ns
+and the decision 240.5 ns at every point. Mismatch is not included here, so these margins are what is
+left for it. The resolution_mismatch row holds 8% and the resolution_5pct_mismatch row 5% over 16 seeds
+at every corner, and the 3% stretch row passes its 16 seeds at tt.
 
 ## Near-ties
 
@@ -247,11 +247,11 @@ of the logic and of the winner's capacitors. The input current itself is exclude
 
 | clock (MHz) | 0.5 | 1 | 2 |
 |---|---|---|---|
-| core power (uW) | 23.5 | 31.2 | 46.9 |
+| core power (uW) | 23.3 | 30.9 | 46.2 |
 
 At tt and 1.8 V with eight inputs from 0.90 to 1.10 uA (extracted core, `make datasheet-sweeps`). The
 limit of 40 uW applies at 1 MHz. Before the pull-ups were cut the core drew 36.7 uW there. At 2 MHz the
-pattern is still decided correctly (the clock_2mhz stretch row) but the core draws 46.9 uW.
+pattern is still decided correctly (the clock_2mhz stretch row) but the core draws 46.2 uW.
 
 ## Input timing
 
@@ -279,10 +279,10 @@ which a channel stepping from zero to 1 uA at the falling edge still beats a ste
 
 | corner | largest added capacitance | step's decision time | steady input's decision time | first loss |
 |---|---|---|---|---|
-| tt | 1.4 pF | 249.5 ns | 241 ns | 1.5 pF |
-| slow | 1.7 pF | 366.5 ns | 356 ns | 1.8 pF |
-| fast | 1.0 pF | 160 ns | 156 ns | 1.1 pF |
-| hot | 1.2 pF | 419 ns | 403.5 ns | 1.3 pF |
+| tt | 1.4 pF | 248 ns | 239.5 ns | 1.5 pF |
+| slow | 1.7 pF | 365.5 ns | 355 ns | 1.8 pF |
+| fast | 1.0 pF | 159 ns | 155 ns | 1.1 pF |
+| hot | 1.2 pF | 417.5 ns | 401.5 ns | 1.3 pF |
 
 The steady input's decision time is that of a steady 1 uA against 0.95 uA with the same capacitance
 added. At the first loss no valid comes or the steady 0.95 uA channel wins. Before the line buffer the
@@ -304,24 +304,24 @@ at 1 uA, as a share of the ramp.
 
 | figure | tt | hot |
 |---|---|---|
-| ramp at 1 uA, clock edge to the fg crossing (extracted) | 224 ns | 384 ns |
+| ramp at 1 uA, clock edge to the fg crossing (extracted) | 222.5 ns | 382.5 ns |
 | mirror output noise at 1 kHz and 1 MHz | 1.64 and 0.61 pA/rtHz | 1.50 and 0.65 pA/rtHz |
 | flicker corner | 8.9 kHz | 5.6 kHz |
-| white charge over the ramp, and its crossing-time sigma | 0.196 fC, 0.088% | 0.281 fC, 0.073% |
+| white charge over the ramp, and its crossing-time sigma | 0.195 fC, 0.088% | 0.280 fC, 0.073% |
 | flicker charge above 1 kHz, and its crossing-time sigma | 0.041 fC, 0.018% | 0.058 fC, 0.015% |
 | fg capacitance (MIM and extracted) | 1.93 pF | 2.25 pF |
 | fg reset kT/C, and its crossing-time sigma | 46.3 uV, 0.009% | 49.4 uV, 0.006% |
 | one channel, root sum of squares | 0.090% | 0.075% |
 | between two channels | 0.127% | 0.106% |
 
-The mirror is held at the winner's iout level at its crossing (0.956 V at tt, 0.606 V at hot). These
+The mirror is held at the winner's iout level at its crossing (0.912 V at tt, 0.583 V at hot). These
 come from `make datasheet-sweeps` (`benches/datasheet/mirror_noise.sp` and
 `scripts/noise_estimate.tcl`). They leave out flicker noise below 1 kHz, which moves a channel's current as a slow drift, much as
-mismatch does, and the x reset's kT/C. Beside them, the separation to resolve is 5% and the design budget for mismatch between two
-channels is 1.6% (mirror 0.85% a side, V_trip 1.7 mV, MIM under 0.1%).
+mismatch does, and the x reset's kT/C. Beside them, the separation to resolve is 5% and the offset
+between two channels is 1.25% at tt (see Offset).
 
-The noise between two channels is about forty times below the 5% separation and more than ten times
-below the mismatch budget, so mismatch sets the resolution.
+The noise between two channels is about forty times below the 5% separation and about ten times
+below the offset, so mismatch sets the resolution.
 
 ## Model
 
