@@ -13,9 +13,9 @@ this page::
 which runs ``signoff sim benches/crossings.toml mirror qfg logic pattern resolution decision --corner
 ...`` over all nine crossings and keeps its output in build/crossings.log. The block benches
 (``benches/blocks/``) simulate the schematic leaf cells. The pattern, resolution and decision decks
-simulate the extracted core, as the rows do. The Whole circuit and Blocks tables come from the first
-drawn core, before the line buffer and the pull-up cut, and were not run again on the redrawn core; the
-Input line section below was.
+simulate the extracted core, as the rows do. The Whole circuit and Blocks tables come from the core as
+drawn now, with the steering switches at L 1, the NAND's wider drivers and the trickle pfets under the
+global lines.
 
 .. list-table::
    :header-rows: 1
@@ -86,58 +86,58 @@ decision_time) holds there too. Margins are the worst window of the deck.
      - decision (ns)
      - iout at crossing (V)
    * - ss_lowcap
-     - -4.0, 11
-     - -10.4, 12
-     - 148.5
-     - 0.73
+     - -1.4, 8.5
+     - -9.8, 10
+     - 146
+     - 0.66
    * - ff_cold
-     - 12.8, 4.5
-     - 3.8, 5.5
-     - 126.5
-     - 1.13
+     - 11.2, 4
+     - 1.5, 4
+     - 121
+     - 1.03
    * - ff_hot_low_supply
-     - 17.8, 7
-     - 3.1, 8.5
-     - 182.5
-     - 0.89
+     - 16.8, 6.5
+     - 2.3, 7
+     - 179.5
+     - 0.76
    * - sf_cold
-     - 48.2, 9
-     - 19.5, 10.5
-     - 382.5
-     - 0.67
+     - 47.9, 6.5
+     - 19.4, 8.5
+     - 377
+     - 0.63
    * - sf_hot
-     - 57.9, 7.5
-     - 26.7, 9
-     - 426
-     - 0.56
+     - 56.7, 6
+     - 25.1, 7
+     - 421.5
+     - 0.52
    * - fs_cold
-     - 41.3, 9
-     - 15.3, 11
-     - 343
-     - 0.69
+     - 39.1, 7.5
+     - 14.2, 9.5
+     - 336.5
+     - 0.63
    * - fs_hot
-     - 48.6, 9
-     - 20.3, 10
-     - 393.5
-     - 0.65
+     - 47.2, 7.5
+     - 18.4, 9
+     - 384.5
+     - 0.58
    * - tt_vpre_low
-     - 12.4, 7
-     - 1.1, 8
-     - 165
-     - 0.96
+     - 11.6, 6
+     - 0.7, 7
+     - 161.5
+     - 0.86
    * - tt_vpre_high
-     - 48.4, 6.5
-     - 21.3, 7.5
-     - 327
-     - 0.87
+     - 46.7, 5.5
+     - 19.8, 6.5
+     - 320.5
+     - 0.80
 
-The longest decision is 426 ns at sf_hot, within the 450 ns of the specification. The winner's iout
-stays at least 0.2 V above the mirror's 0.35 V compliance at every crossing. With vpre at 1.0 V the
-5% case keeps little or no margin above V_trip (-10.4 mV at ss_lowcap, 1.1 mV at tt_vpre_low), and the
-lift step carries the runner-up back before it regenerates: its F output stays at least 154 mV under
-the first chain stage's switching level at every crossing. The 5% row is set at the typical corner with
-vpre 1.2 V, where the margin is 11.9 mV, so this is a property of the low end of the vpre range rather
-than a missed row. A designer who runs the block at vpre 1.0 V should expect its resolution to sit
+The longest decision is 421.5 ns at sf_hot, within the 450 ns of the specification. The winner's iout
+stays at least 0.17 V above the mirror's 0.35 V compliance at every crossing. With vpre at 1.0 V the
+5% case keeps little or no margin above V_trip (-9.8 mV at ss_lowcap, 0.7 mV at tt_vpre_low), and the
+lift step carries the runner-up back before it regenerates: its F output stays at least 246 mV under
+the first chain stage's switching level, and its out_buf (the race figure) rises by at most 2.3 mV, at
+every crossing. The 5% row is set at the typical corner with vpre 1.2 V, where the margin is 10.7 mV,
+so this is a property of the low end of the vpre range rather than a missed row. A designer who runs the block at vpre 1.0 V should expect its resolution to sit
 nearer 8% than 5%.
 
 Blocks
@@ -163,8 +163,8 @@ Blocks
      - 1.38
      - 7.5
      - 0.29
-     - 0.0005
-     - 0.75
+     - 0.032
+     - 0.39
      - 5.4
    * - ff_cold
      - 0.16
@@ -173,18 +173,18 @@ Blocks
      - 4.29
      - 3.2
      - 0.35
-     - 0.0000
-     - 0.32
+     - 0.000
+     - 0.17
      - 2.6
    * - ff_hot_low_supply
      - 0.16
      - -0.76
      - 0.586
      - 2.07
-     - 5.6
+     - 5.5
      - 0.29
-     - 0.0000
-     - 0.45
+     - 0.000
+     - 0.24
      - 5.4
    * - sf_cold
      - 0.16
@@ -193,8 +193,8 @@ Blocks
      - 1.27
      - 6.6
      - 0.30
-     - 0.0000
-     - 0.82
+     - 0.000
+     - 0.40
      - 4.8
    * - sf_hot
      - 0.17
@@ -203,8 +203,8 @@ Blocks
      - 1.47
      - 6.4
      - 0.30
-     - 0.0000
-     - 0.67
+     - 0.000
+     - 0.34
      - 6.3
    * - fs_cold
      - 0.11
@@ -213,8 +213,8 @@ Blocks
      - 1.82
      - 7.4
      - 0.31
-     - 0.0000
-     - 0.66
+     - 0.000
+     - 0.35
      - 4.6
    * - fs_hot
      - 0.12
@@ -223,8 +223,8 @@ Blocks
      - 1.99
      - 7.9
      - 0.30
-     - 0.0000
-     - 0.62
+     - 0.000
+     - 0.32
      - 6.4
    * - tt_vpre_low
      - 0.14
@@ -233,8 +233,8 @@ Blocks
      - 2.48
      - 5.3
      - 0.33
-     - 0.0000
-     - 0.50
+     - 0.000
+     - 0.26
      - 4.3
    * - tt_vpre_high
      - 0.14
@@ -243,18 +243,18 @@ Blocks
      - 2.48
      - 5.3
      - 0.33
-     - 0.0000
-     - 0.50
+     - 0.000
+     - 0.26
      - 4.3
 
 Every block works at every crossing: the mirror keeps its gain within 0.2% and its output within 0.8%
-down to 0.35 V, the QFG cell resets fg to within 0.001 mV of vpre in the 400 ns of precharge (the slow,
-cold case with vpre at 1.0 V included), its kick stays under 0.45 V and its runner-up never latches in
+down to 0.35 V, the QFG cell resets fg to within 0.04 mV of vpre in the 400 ns of precharge (0.032 mV
+in the slow, cold case with vpre at 1.0 V), its kick stays under 0.45 V and its runner-up never latches in
 the block bench, and the NAND and the strobe keep their order (the strobe always follows fb to
-steer_b by more than 1.8 ns). The mirror's off current reaches 155 pA at 125 C, which moves an idle fg by
+steer_b by more than 2.4 ns). The mirror's off current reaches 155 pA at 125 C, which moves an idle fg by
 well under 1 mV in a window.
 
-The QFG block bench takes about 13 minutes at ff_cold against under a minute elsewhere: its DC sweep of
+The QFG block bench takes about 20 minutes at ff_cold against under a minute elsewhere: its DC sweep of
 the trip cell needs gmin stepping at almost every point there. It converges, and its figures are listed
 above.
 
@@ -339,7 +339,11 @@ figures are the nominal runs; its trickle_mismatch row also ran 16 seeds at each
 
 The pin stays under vdd - 0.35 V at 2 uA at the sf cold crossing, by 25 mV. At fs_hot the buffer has
 only 70 mV of V_SD at 1 uA, so it is in triode there, and a step from zero lacks 13.7 ns x I. That is
-listed in signoff/pending. input_step still gives no error at fs_hot, but its runner-up dips 10.5 mV
-under V_trip and its F output passes the first chain stage's level by 45 mV before the lift step carries
-it back. At sf_hot, fs_cold and sf_cold input_step gives no error either, with runner-up margins of 9.5,
-8.2 and 15.8 mV and decisions within 431 ns.
+listed in signoff/pending. input_step still gives no error at fs_hot, but its runner-up dips 9.5 mV
+under V_trip before the lift step carries it back. Its F output stays 26 mV under the first chain
+stage's level and its out_buf rises by 2.4 mV. At sf_hot, fs_cold and sf_cold input_step gives no error
+either, with runner-up margins of 11.5, 8.4 and 13.5 mV and decisions within 430 ns. These input_step
+figures come from the core as drawn now (``signoff sim benches/crossings.toml input_step --corner
+fs_hot,sf_hot,fs_cold,sf_cold``); the line bench's figures above come from the same line cell before
+the bias block gained its decoupling pfet, which leaves its operating point as it was, and were not run
+again.
