@@ -337,13 +337,15 @@ figures are the nominal runs; its trickle_mismatch row also ran 16 seeds at each
      - 29.3
      - 1.17
 
-The pin stays under vdd - 0.35 V at 2 uA at the sf cold crossing, by 25 mV. At fs_hot the buffer has
+The pin stays under vdd - 0.35 V at 2 uA at the sf cold crossing, by 25 mV. The trickle is largest at
+ff_cold, 51.1 nA, not at the fast corner where the trickle_fast row holds it under 35 nA, because the
+bias branch's long nfets in triode carry more current cold. That is listed in signoff/pending; the
+whole-circuit decks give no error at ff_cold. At fs_hot the buffer has
 only 70 mV of V_SD at 1 uA, so it is in triode there, and a step from zero lacks 13.7 ns x I. That is
 listed in signoff/pending. input_step still gives no error at fs_hot, but its runner-up dips 9.5 mV
 under V_trip before the lift step carries it back. Its F output stays 26 mV under the first chain
 stage's level and its out_buf rises by 2.4 mV. At sf_hot, fs_cold and sf_cold input_step gives no error
 either, with runner-up margins of 11.5, 8.4 and 13.5 mV and decisions within 430 ns. These input_step
 figures come from the core as drawn now (``signoff sim benches/crossings.toml input_step --corner
-fs_hot,sf_hot,fs_cold,sf_cold``); the line bench's figures above come from the same line cell before
-the bias block gained its decoupling pfet, which leaves its operating point as it was, and were not run
-again.
+fs_hot,sf_hot,fs_cold,sf_cold``), and the line bench's were run again with the bias block's
+decoupling pfet in place and are unchanged.

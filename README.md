@@ -533,6 +533,7 @@ row.
 |---|---|
 | line_charge_hot, stretch | 6.04 ns x I of charge still lacking after a step from zero at hot, against 5 ns, from the mirror's diode node; the four attempts are in doc/failures.rst |
 | line_saturation at the fs hot crossing | the buffer has 70 mV of V_SD at 1 uA (fs, 1.62 V, 125 C), under its 0.1 V; input_step has no error there, with a runner-up margin of -9.5 mV rescued by the lift step (doc/crossings.rst) |
+| trickle at the ff cold crossing | 51.1 nA (ff, 1.98 V, -40 C, line bench), over the 35 nA that trickle_fast holds at the fast corner; the whole-circuit decks have no error there (doc/crossings.rst) |
 | warm_up | the power-up warm-up of design review R23 and R34, not built yet |
 | dead_time_controller_slow | the dead_time deck, which has no row, reports two controller errors at slow with its 0.05 ns step (result_index bit 1 low after the falling edge); the cause is not found (doc/failures.rst) |
 
