@@ -252,8 +252,10 @@ signoff/wta8.toml``. A case marked open is listed in ``signoff/pending``.
      - Costs margin on resolution, resolution_mismatch and pattern
      - The trickle is 20.6 nA at hot and 31.3 nA at fast, with a sigma under 0.07% of 1 uA. The budget is
        taken again with I + I_t in the datasheet: it allows 6.5, 9.8, 4.1 and 11.5 ns of dead time at
-       tt, slow, fast and hot against 7.0, 11.0, 5.0 and 6.5 ns measured, so the 8% row holds 2.6 to 2.9
-       sigma at tt, slow and fast rather than three. All 16 seeds pass at every corner.
+       tt, slow, fast and hot against 7.0, 11.0, 5.0 and 6.5 ns measured then, so the 8% row held 2.6 to
+       2.9 sigma at tt, slow and fast rather than three. With the NAND's wider drivers (R35) the dead
+       time is 5.5, 8.5, 4.0 and 5.0 ns and the budget holds three sigma at every corner. All 16 seeds
+       pass at every corner.
      - trickle_fast, trickle_mismatch; resolution and resolution_mismatch margins at every corner
    * - R26
      - A C_eff taken from one fg slope at 0.5 uA folds the trickle into C_eff and leaves the model
