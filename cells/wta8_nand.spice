@@ -82,9 +82,9 @@ XM32 pre_late_b pre_mid vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 a
 
 * steer = pre or lift
 * waiting sits at the foot of the stack, so its rise at precharge shares no charge with steer.
-* 45 fF, fast at precharge start
+* fast at precharge start
 XM33 steer pre_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* matches the other pull-ups
+* as M33
 XM34 steer pre_late_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * critical rise after a fired channel: 140 fF of line and eight switch gates
 XM35 steer waiting vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58

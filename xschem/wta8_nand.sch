@@ -467,7 +467,7 @@ C {devices/lab_pin.sym} 1480 -1240 0 0 {name=l33g lab=pre_b}
 C {devices/lab_pin.sym} 1520 -1290 0 1 {name=l33s lab=vdd}
 C {devices/lab_pin.sym} 1520 -1190 0 1 {name=l33d lab=steer}
 C {devices/lab_pin.sym} 1540 -1240 0 1 {name=l33b lab=vdd}
-T {45 fF, fast at precharge start} 1640 -1250 0 0 0.3 0.3 {}
+T {fast at precharge start} 1640 -1250 0 0 0.3 0.3 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -1100 0 0 {name=M34
 W=2
@@ -485,7 +485,7 @@ C {devices/lab_pin.sym} 1480 -1100 0 0 {name=l34g lab=pre_late_b}
 C {devices/lab_pin.sym} 1520 -1150 0 1 {name=l34s lab=vdd}
 C {devices/lab_pin.sym} 1520 -1050 0 1 {name=l34d lab=steer}
 C {devices/lab_pin.sym} 1540 -1100 0 1 {name=l34b lab=vdd}
-T {matches the other pull-ups} 1640 -1110 0 0 0.3 0.3 {}
+T {as M33} 1640 -1110 0 0 0.3 0.3 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -960 0 0 {name=M35
 W=6
