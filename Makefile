@@ -1,7 +1,8 @@
 # wta8 build and test targets
 
 BUILD   := build
-COSIM   := $(BUILD)/cosim/wta8_ctrl.vvp
+COSIM   := $(BUILD)/cosim/wta8_ctrl.so
+VLNGGEN ?= $(dir $(shell command -v ngspice))../share/ngspice/scripts/vlnggen
 GDS     := $(BUILD)/layout/wta8_core.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LYP     := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
@@ -18,9 +19,15 @@ all: cosim
 
 cosim: $(COSIM)
 
+# The decks run the controller as a Verilator model in d_cosim. ngspice's vlnggen script writes the
+# port tables and builds the objects; it stops short of the shared library here, so we link it.
 $(COSIM): rtl/wta8_ctrl.sv benches/cosim/wta8_ctrl_cosim.sv
-	mkdir -p $(dir $@)
-	iverilog -g2012 -Wall -s wta8_ctrl_cosim -o $@ $^
+	rm -rf $(BUILD)/cosim/verilator
+	mkdir -p $(BUILD)/cosim/verilator
+	cd $(BUILD)/cosim/verilator && POSIXLY_CORRECT=1 ngspice $(VLNGGEN) -Wno-TIMESCALEMOD \
+		--top-module wta8_ctrl_cosim $(abspath $^) > vlnggen.log 2>&1
+	cd $(BUILD)/cosim/verilator/_obj_dir && g++ --shared verilator_shim.o verilated.o verilated_threads.o \
+		Vlng__ALL.a -pthread -o $(abspath $@)
 
 layout: $(GDS)
 

@@ -257,11 +257,16 @@ tbias kicked by the switching lines
      couplings left are 0.4 fF from each pin. The excursion fell to 0.55 mV at tt and 0.64 mV at fast.
      Kept, with a W=8 L=8 pfet from tbias to vdd as decoupling.
 
-Controller errors in the dead_time deck at slow
-  The dead_time deck runs resolution's first two windows with a 0.05 ns step. At slow it reports two
-  controller errors, one a window: after the falling edge result_valid is high but result_index reads
-  0 and 4 where 2 and 6 are due, while the live index, valid and the win bits are right. A 0.1 ns step
-  gives the same, the resolution deck, with the same two windows and a 0.5 ns step, gives none at
-  slow, and the schematic of the core with the 0.05 ns step gives none either. The cause was not found. The co-simulated controller's result_index bit 1 is the only output
-  that goes wrong, so the fine step in d_cosim is suspected. The deck's step figures read only the
-  analog nets, and it has no row. It stays listed in ``signoff/pending`` as dead_time_controller_slow.
+Controller outputs that changed from run to run
+  The dead_time deck (0.05 ns step) at slow reported two controller errors, one a window: after the
+  falling edge result_valid was high but result_index read 0 and 4 where 2 and 6 were due, while the
+  live index, valid and the win bits were right. Three runs while other benches loaded the machine
+  gave the same, the schematic gave none, and CI's first run of this change then failed input_step at
+  tt and fast with three controller errors each, although every analog figure of those runs matched an
+  earlier passing run to the last digit and the deck passed ten times more when run again. The decks
+  ran the controller in Icarus through ngspice's ivlng shim, which steps libvvp in a thread of its own.
+  The decks now run the controller as a Verilator model in d_cosim (``make cosim`` builds it with
+  ngspice's vlnggen script), a single-threaded shim. With it the dead_time deck at slow, run beside
+  the whole ``signoff run``, has no error. The near_tie window lost at fast (above) was met under
+  Icarus too. The controller bench and the model bench still run the controller in Icarus, without
+  d_cosim.

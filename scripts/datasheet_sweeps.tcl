@@ -37,7 +37,7 @@ if {$sweeps eq {}} { set sweeps {decision margin power settle noise model} }
 foreach name $sweeps {
     if {$name ni {decision margin power settle noise model}} { fail "unknown sweep $name" }
 }
-foreach path {build/cosim/wta8_ctrl.vvp build/layout/wta8_core.gds build/layout/wta8_trip.gds} {
+foreach path {build/cosim/wta8_ctrl.so build/layout/wta8_core.gds build/layout/wta8_trip.gds} {
     if {![file exists $path]} { fail "$path is missing: run make cosim layout first" }
 }
 set started [clock seconds]

@@ -54,7 +54,9 @@ Aadc [clk rst_n decided win7 win6 win5 win4 win3 win2 win1 win0]
 .model tologic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p)
 Actrl [d_clk d_rst_n d_decided d_win7 d_win6 d_win5 d_win4 d_win3 d_win2 d_win1 d_win0]
 + [d_pre d_index2 d_index1 d_index0 d_valid d_rindex2 d_rindex1 d_rindex0 d_rvalid d_none d_multi] ctrl
-.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/wta8_ctrl.vvp"] delay=1n
+* The controller runs as a Verilator model. Through Icarus (ivlng) the same deck gave different
+* controller outputs from run to run while its analog figures matched to the last digit.
+.model ctrl d_cosim simulation="$ROOT/build/cosim/wta8_ctrl.so" delay=1n
 Adac [d_pre d_index2 d_index1 d_index0 d_valid d_rindex2 d_rindex1 d_rindex0 d_rvalid d_none d_multi]
 + [pre_ctrl index2 index1 index0 valid rindex2 rindex1 rindex0 rvalid none multi] toanalog
 .model toanalog dac_bridge(out_low=0 out_high={vdd} t_rise=200p t_fall=200p)

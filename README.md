@@ -506,10 +506,11 @@ step times (`benches/common/dead_time.ctl`), `tests/tbias.tcl` the tbias excursi
 the schematic check. It prints each channel's extracted capacitance and the leakage table. The tests need the project's sign-off command `signoff`, which supplies the kit's models,
 corners and mismatch seeds to the decks and extracts the drawn cells. Only SIGNOFF PASS, its last line,
 is signed off. While a row of the specification stands in `signoff/pending` the run ends SIGNOFF OPEN.
-`make test` also needs ngspice 45 with its Icarus co-simulation library, Icarus Verilog, Verilator for the
-lint, Magic, KLayout and netgen for the layout, xschem for the schematic check, OpenROAD, Yosys and
+`make test` also needs ngspice 45 with its vlnggen script and g++, Icarus Verilog, Verilator for the
+lint and the decks' controller, Magic, KLayout and netgen for the layout, xschem for the schematic check, OpenROAD, Yosys and
 OpenROAD-flow-scripts under FLOW_HOME for the flow, and sky130A under PDK_ROOT. The controller runs inside
-the decks through ngspice's d_cosim, compiled by `make`. `make datasheet` also needs gnuplot, which CI
+the decks as a Verilator model in ngspice's d_cosim, built by `make cosim`; through Icarus the same deck
+gave different controller outputs from run to run (doc/failures.rst). `make datasheet` also needs gnuplot, which CI
 does not use.
 
 Five planted faults run in `signoff run`, each a patch applied to a copy.
@@ -535,7 +536,6 @@ row.
 | line_saturation at the fs hot crossing | the buffer has 70 mV of V_SD at 1 uA (fs, 1.62 V, 125 C), under its 0.1 V; input_step has no error there, with a runner-up margin of -9.5 mV rescued by the lift step (doc/crossings.rst) |
 | trickle at the ff cold crossing | 51.1 nA (ff, 1.98 V, -40 C, line bench), over the 35 nA that trickle_fast holds at the fast corner; the whole-circuit decks have no error there (doc/crossings.rst) |
 | warm_up | the power-up warm-up of design review R23 and R34, not built yet |
-| dead_time_controller_slow | the dead_time deck, which has no row, reports two controller errors at slow with its 0.05 ns step (result_index bit 1 low after the falling edge); the cause is not found (doc/failures.rst) |
 
 A whole `.ci/run` on a clean clone took 11 minutes on 8 cores (`make test` 660 s, of which the spec
 rows of signoff/wta8.toml took 461 s and its four faults 136 s). The input_step deck at four corners and

@@ -16,7 +16,7 @@ The controller precharges the core while the clock is low and registers the win 
 core's own strobe, decided.
 
 Unless a line says otherwise, the figures below come from ngspice on the extracted layout of the core
-(Magic's capacitance extraction), with the controller running in Icarus through ngspice's d_cosim and
+(Magic's capacitance extraction), with the controller running as a Verilator model in ngspice's d_cosim and
 kit inverters carrying pre into the core.
 
 ## Ports
