@@ -24,8 +24,7 @@ cosim: $(COSIM)
 $(COSIM): rtl/wta8_ctrl.sv benches/cosim/wta8_ctrl_cosim.sv
 	rm -rf $(BUILD)/cosim/verilator
 	mkdir -p $(BUILD)/cosim/verilator
-	cd $(BUILD)/cosim/verilator && POSIXLY_CORRECT=1 ngspice $(VLNGGEN) -Wno-TIMESCALEMOD \
-		--top-module wta8_ctrl_cosim $(abspath $^) > vlnggen.log 2>&1
+	cd $(BUILD)/cosim/verilator && POSIXLY_CORRECT=1 ngspice $(VLNGGEN) --top-module wta8_ctrl_cosim $(abspath $^) > vlnggen.log 2>&1
 	cd $(BUILD)/cosim/verilator/_obj_dir && g++ --shared verilator_shim.o verilated.o verilated_threads.o \
 		Vlng__ALL.a -pthread -o $(abspath $@)
 

@@ -274,7 +274,7 @@ signoff/wta8.toml``. A case marked open is listed in ``signoff/pending``.
        most 3.4 mV in every row's deck (input_step at fast). The near-tie bench steps one channel
        0.5 to 4% under another at 1 uA: from 1% upward every window ends with the single right winner
        at tt and fast, and at 0.5% both latch and multi is flagged.
-     - near_tie at tt and fast; runner_out_buf_v in every whole-circuit deck; ``tests/judge.tcl``,
+     - near_tie and near_tie_outcomes at tt and fast; runner_out_buf_v in every whole-circuit deck; ``tests/judge.tcl``,
        ``tests/near_tie.tcl``
    * - R32
      - The pull-up cut reads fb as high down to about vdd/2, so a runner-up whose fb has fallen about

@@ -409,7 +409,7 @@ proc dummy {x y} {
 # The trickle pfets stand in a strip under the global lines, beside the input pins, so each gate meets
 # the tbias line from below. Taken up to the channel, tbias crossed every switching line and the steering
 # risers, and the window's edges kicked it by 15 mV.
-set strip_top 4.6
+set strip_top 4.6  ;# the trickle pfet with its ring (3.2 um) and 0.8 um up to the vss line
 set global_lines {
     vss 0 tbias 1.6 vdd 1.6 decided 1.6 pre 1.6
     win0 1.6 win1 1.6 win2 1.6 win3 1.6 win4 1.6 win5 1.6 win6 1.6 win7 1.6
@@ -609,10 +609,11 @@ via v3 $vss_x $exit_y
 set trickle {T p 1 16 iin tbias vdd vdd}
 lassign [mos_half p 1 16] trickle_half_x trickle_half_y
 set trickle_yc [expr {$strip_top - 0.8 - $trickle_half_y}]
-set trickle_xc [expr {$riser_x(iin) + 1.0 + 8.145}]
+set trickle_drain [expr {16 / 2.0 + 0.145}] ;# the drain's offset from the gate centre, as mos draws it
+set trickle_xc [expr {$riser_x(iin) + 1.0 + $trickle_drain}]
 set pins [mos $trickle $trickle_xc $trickle_yc]
 lassign [dict get $pins d] drain_x drain_y
-set stub_y [expr {$drain_y + 0.6}]
+set stub_y [expr {$drain_y + 0.6}] ;# via2 clear of the drain's via1 pad
 via v1 $drain_x $drain_y
 wire m2 0.2 $drain_x $drain_y $drain_x $stub_y
 via v2 $drain_x $stub_y
@@ -627,6 +628,7 @@ foreach term {g s b} {
     wire m2 0.2 $px $py $px $global_y(vdd)
     if {$term ne "g"} { via v2 $px $global_y(vdd) }
 }
+# The gate's m2 line stands where a riser would, so the core's loop and the line span find it there.
 set riser_x(tbias) [lindex [dict get $pins g] 0]
 array set channel_x [array get riser_x]
 set tracks_iout $tracks(1,iout)

@@ -2,6 +2,7 @@
 #   tclsh scripts/leakage_table.tcl ?-config FILE? FAST_LOG HOT_LOG
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts strict_log.tcl]
 
 # rows: figure stem, device, cell, node, state, its other terminals
 set rows {
@@ -56,37 +57,12 @@ proc leakage_limit {config} {
 
 # the figures of one run log, as a dict; any ngspice error, unknown, repeated or unreadable figure fails
 proc read_log {path} {
-    if {[catch {open $path} handle]} { fail "no run log $path" }
-    set known [figure_names]
-    set figures [dict create]
+    set figures [strict_figures $path [figure_names] {^\s*(error|fatal)} \
+        {^\s*((?:leak|other|worst|vdd|vpre)_[A-Za-z0-9_]*)\s*=(.*)$}]
+    set handle [open $path]
     set circuit ""
-    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-    while {[gets $handle line] >= 0} {
-        if {[regexp -nocase {^\s*(error|fatal)} $line]} {
-            close $handle
-            fail "the run failed: $path: [string trim $line]"
-        }
-        regexp {^Circuit:\s*\*\s*(.*)$} $line -> circuit
-        if {![regexp {^\s*((leak|other|worst|vdd|vpre)_[A-Za-z0-9_]*)\s*=(.*)$} $line -> name prefix value]} continue
-        set value [string trim $value]
-        if {$name ni $known} {
-            close $handle
-            fail "$path prints $name, which the table does not list"
-        }
-        if {![regexp $number $value]} {
-            close $handle
-            fail "cannot parse $path: $line"
-        }
-        if {[dict exists $figures $name]} {
-            close $handle
-            fail "$path prints $name twice"
-        }
-        dict set figures $name $value
-    }
+    while {[gets $handle line] >= 0} { regexp {^Circuit:\s*\*\s*(.*)$} $line -> circuit }
     close $handle
-    foreach name $known {
-        if {![dict exists $figures $name]} { fail "$path has no $name" }
-    }
     dict set figures circuit $circuit
     return $figures
 }

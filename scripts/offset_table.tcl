@@ -3,6 +3,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts offset_figures.tcl]
+source [file join $root scripts strict_log.tcl]
 
 set corners {tt fast}
 
@@ -27,35 +28,7 @@ proc read_log {corner path} {
     if {![regexp {^\*\s*(\S+)\s*$} $first -> named] || $named ne $corner} {
         fail "$path is not a nominal run at $corner: its header begins \"$first\""
     }
-    if {[catch {open $path} handle]} { fail "no run log $path" }
-    set known [figure_names]
-    set figures [dict create]
-    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-    while {[gets $handle line] >= 0} {
-        if {[regexp -nocase {^\s*(error|fatal|offset budget:)} $line]} {
-            close $handle
-            fail "the run failed: $path: [string trim $line]"
-        }
-        if {![regexp {^\s*(\w+)\s*=(.*)$} $line -> name value]} continue
-        set value [string trim $value]
-        if {$name ni $known} {
-            close $handle
-            fail "$path prints $name, which the table does not list"
-        }
-        if {![regexp $number $value]} {
-            close $handle
-            fail "cannot parse $path: $line"
-        }
-        if {[dict exists $figures $name]} {
-            close $handle
-            fail "$path prints $name twice"
-        }
-        dict set figures $name $value
-    }
-    close $handle
-    foreach name $known {
-        if {![dict exists $figures $name]} { fail "$path has no $name" }
-    }
+    set figures [strict_figures $path [figure_names] {^\s*(error|fatal|offset budget:)}]
     # the pair and the sensitivity follow from the other figures
     set pair [expr {[dict get $figures all_pct] * sqrt(2)}]
     if {abs([dict get $figures pair_pct] - $pair) > 1e-4 + 1e-4 * $pair} {

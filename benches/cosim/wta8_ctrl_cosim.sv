@@ -1,5 +1,4 @@
 // d_cosim wrapper: one input vector and one output vector, most significant bit first in the deck
-`timescale 1ns/1ps
 module wta8_ctrl_cosim (
   input  logic [10:0] in,
   output logic [10:0] out

@@ -93,6 +93,7 @@ leakage. They are not the specification's, and once met they gate CI like the re
 | input_step, steps behind 1 pF more on every input (errors) | 0 | 0 | 0 | 0 | 0 | extracted |
 | resolution_5pct_mismatch, 1.00 against 0.95 uA (errors) | 0 | 0 | 0 | 0 | 0 | extracted, with the kit's mismatch |
 | near_tie, win bits and fb off the rails at a falling edge (nodes) | 0 | 0 | | 0 | | extracted |
+| near_tie_outcomes, windows with neither one right winner nor a flagged tie | 0 | 0 | | 0 | | extracted |
 | tbias_excursion, the trickle bias over a frame (mV) | 2 | 0.41 | 0.39 | 0.48 | 0.48 | extracted |
 | line_charge, charge lacking after a step from zero behind 1.1 pF (ns x I) | 3 | 1.17 | | | | schematic leaf cells |
 | line_charge_hot, stretch, the same at hot (ns x I) | 5 | | | | 6.04 | schematic leaf cells |
