@@ -310,8 +310,8 @@ signoff/wta8.toml``. A case marked open is listed in ``signoff/pending``.
        L 0.3 were put at 0.41% of the offset at tt.
      - Costs the 3% stretch row and the 5% margin under mismatch
      - The steering switches are at L 1. The offset budget (schematic leaf cells, one group's mismatch
-       on at a time) gives them 0.185% at tt and 0.292% at fast at L 0.3, and 0.069% and 0.110% at
-       L 1, and the channel 0.886% at tt and 1.072% at fast. The dead_time deck found the extracted
+       on at a time) gives them 0.176% at tt and 0.232% at fast at L 0.3, and 0.065% and 0.087% at
+       L 1, and the channel 0.864% at tt and 1.050% at fast. The dead_time deck found the extracted
        core's extra time in the NAND's fired, waiting and steering nodes and in out_b and out_buf.
        Wider NAND drivers, a free track beside out_b and the second chain stage moved next to the
        last took the dead time from 7.6 to 5.8 ns at tt and from 11.9 to 8.9 ns at slow (4.0 and
@@ -324,8 +324,8 @@ signoff/wta8.toml``. A case marked open is listed in ``signoff/pending``.
        at tt, and W 2 L 4 leaves V_dif 0.24 V at fast. Three sigma at 3% needs a channel sigma under
        about 0.59%, below the mirror's own share.
      - Blocks a 3% claim at three sigma
-     - MN stays at W 2 L 1 (0.541% at tt, 0.838% at fast in the offset budget) and the mirror's bottom
-       pair gives 0.619% at tt, so 3% is not claimed at three sigma. A pair is 1.25% at tt, and 3% less
+     - MN stays at W 2 L 1 (0.535% at tt, 0.780% at fast in the offset budget) and the mirror's bottom
+       pair gives 0.587% at tt, so 3% is not claimed at three sigma. A pair is 1.22% at tt, and 3% less
        the dead zone (0.5 to 1%, near_tie) is 1.6 to 2.0 pair sigmas, so about one seed in ten to
        twenty should miss. The 16 seeds of the stretch row all pass, which is a likely outcome of a
        sample that small.

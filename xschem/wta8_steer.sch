@@ -8,11 +8,11 @@ E {}
 T {wta8_steer: current steering switches} 40 -560 0 0 0.5 0.5 {}
 T {Both switches carry the same current at the same gate voltage, so iout keeps its level when
 the current moves between them. What is left is their threshold mismatch, which shares charge
-between iout and x at the start of integration. At L 1 that is about 0.16% of 1 uA at tt, against
-0.41% at L 0.3, for about 20 fF more on each steering line.} 40 -520 0 0 0.3 0.3 {}
+between iout and x at the start of integration. At L 1 that is 0.065% of 1 uA at tt in the offset
+budget, against 0.176% at L 0.3, for about 20 fF more on each steering line.} 40 -520 0 0 0.3 0.3 {}
 T {integrate} 260 -380 0 0 0.4 0.4 {}
 T {steer away} 760 -380 0 0 0.4 0.4 {}
-T {small: injection on a loser's x about 1.7 mV} 440 -250 0 0 0.3 0.3 {}
+T {small: little charge injected on x} 440 -250 0 0 0.3 0.3 {}
 T {as the integrate switch} 940 -250 0 0 0.3 0.3 {}
 N 320 -260 320 -280 {lab=x}
 N 320 -200 320 -140 {lab=iout}

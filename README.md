@@ -115,7 +115,7 @@ at slow, 9.3 to 22.6 mV at fast and 38.6 to 55.4 mV at hot, and the decision tim
 hot. In the 5% row under mismatch it is 0.9 to 15.3 mV at tt, 0.5 to 19.9 mV at slow, -2.6 to 10.9 mV at
 fast and 14.1 to 31.2 mV at hot, with a race figure of at most 3.2 mV. The 3% stretch row has no
 error in its 16 seeds, with margins from -10.1 to 4.4 mV and a race figure of at most 1.7 mV. By the
-offset budget (datasheet, Offset) a pair's sigma is 1.25% of 1 uA at tt, so 3% stands only 1.6 to 2
+offset budget (datasheet, Offset) a pair's sigma is 1.22% of 1 uA at tt, so 3% stands only 1.6 to 2
 pair sigmas clear of the dead zone, and a larger sample than 16 seeds would show misses.
 
 The input_step deck runs three windows in sequence with 1 pF on every input beside the source's

@@ -180,38 +180,40 @@ signoff/wta8.toml` (extracted core, no mismatch).
 `make offset-budget` runs one channel's schematic leaf cells with one group's mismatch on at a time, at
 tt and fast with fixed seeds (128 channels at tt, 48 at fast), and takes each group's sigma of the time
 to fb at 1 uA as an input offset in percent of 1 uA. Its sampling error is about 6% of each figure at
-tt and 11% at fast. The tables are in `doc/datasheet/offset_budget_l03.csv` and
+tt and 11% at fast. The kit draws each device's mismatch in netlist order, so a device added anywhere
+in the leaf cells gives every group new draws: the bias block's decoupling pfet moved the figures by up
+to 20% at fast, and both tables were made again with it in place. The tables are in `doc/datasheet/offset_budget_l03.csv` and
 `doc/datasheet/offset_budget_l1.csv`, written by that target with the steering switches at L 0.3 and
 at L 1.
 
 | group (offset sigma, % of 1 uA) | tt, L 0.3 | fast, L 0.3 | tt, L 1 | fast, L 1 |
 |---|---|---|---|---|
-| mirror bottom pair (M1, M3) | 0.619 | 0.550 | 0.619 | 0.552 |
-| trip nfet MN | 0.541 | 0.835 | 0.541 | 0.838 |
-| steering switches | 0.185 | 0.292 | 0.069 | 0.110 |
-| mirror top pair (M2, M4) | 0.199 | 0.180 | 0.200 | 0.181 |
-| first chain stage and pull-up cut gate | 0.171 | 0.329 | 0.171 | 0.331 |
-| pull-up pfets MP1, MP2 | 0.141 | 0.194 | 0.141 | 0.195 |
-| trickle pfet | 0.058 | 0.049 | 0.058 | 0.049 |
-| MIM capacitors | 0.035 | 0.036 | 0.035 | 0.036 |
-| resets and pseudo-resistor | 0.019 | 0.024 | 0.019 | 0.024 |
+| mirror bottom pair (M1, M3) | 0.586 | 0.473 | 0.587 | 0.475 |
+| trip nfet MN | 0.534 | 0.777 | 0.535 | 0.780 |
+| steering switches | 0.176 | 0.232 | 0.065 | 0.087 |
+| mirror top pair (M2, M4) | 0.188 | 0.160 | 0.188 | 0.162 |
+| first chain stage and pull-up cut gate | 0.170 | 0.263 | 0.170 | 0.263 |
+| pull-up pfets MP1, MP2 | 0.118 | 0.181 | 0.118 | 0.182 |
+| trickle pfet | 0.061 | 0.056 | 0.061 | 0.056 |
+| MIM capacitors | 0.032 | 0.030 | 0.032 | 0.030 |
+| resets and pseudo-resistor | 0.020 | 0.033 | 0.020 | 0.033 |
 | line buffer | 0.003 | 0.002 | 0.003 | 0.002 |
-| later chain stages and win buffer | 0.005 | 0.013 | 0.005 | 0.013 |
-| one channel, every group on | 0.914 | 1.114 | 0.886 | 1.072 |
-| a pair | 1.292 | 1.576 | 1.254 | 1.517 |
+| later chain stages and win buffer | 0.006 | 0.015 | 0.006 | 0.015 |
+| one channel, every group on | 0.872 | 1.077 | 0.864 | 1.050 |
+| a pair | 1.233 | 1.523 | 1.222 | 1.486 |
 
 MN's share is its threshold sigma over vpre - V_trip, which is only about 0.37 V at fast. The steering
 switches' share is the charge that their threshold difference moves between iout and x when the window
-opens. At L 1 it falls to 0.069% at tt. On the schematic iout carries about 9 fF; the extracted core
+opens. At L 1 it falls to 0.065% at tt. On the schematic iout carries about 9 fF; the extracted core
 adds about 16 fF of wiring there, so the switches' share on the drawn core is larger than these
 figures, and the offset budget has not been run on the extracted core. The bias branch is common to
 every channel and stays off.
 
 The dead zone, the separation under which the runner-up latches as well, is 0.5 to 1% (Near-ties). At
-tt a pair's sigma is 1.25%, so 5% stands 3.2 to 3.6 pair sigmas clear of the dead zone, and at fast,
-with 1.52%, 2.6 to 3.0. The resolution_5pct_mismatch row has no error in 16 seeds at any corner. 3%
+tt a pair's sigma is 1.22%, so 5% stands 3.3 to 3.7 pair sigmas clear of the dead zone, and at fast,
+with 1.49%, 2.7 to 3.0. The resolution_5pct_mismatch row has no error in 16 seeds at any corner. 3%
 stands 1.6 to 2 pair sigmas clear at tt, so about one seed in ten to twenty should miss, and three sigma
-at 3% would need a channel sigma under about 0.59%, below the mirror's bottom pair alone. The mirror
+at 3% would need a channel sigma under about 0.59%, which the mirror's bottom pair alone takes up. The mirror
 cannot grow (four times its area puts about 2 pF on g), and a larger MN costs regeneration and the 5%
 margin, so neither changes.
 
@@ -319,7 +321,7 @@ The mirror is held at the winner's iout level at its crossing (0.912 V at tt, 0.
 come from `make datasheet-sweeps` (`benches/datasheet/mirror_noise.sp` and
 `scripts/noise_estimate.tcl`). They leave out flicker noise below 1 kHz, which moves a channel's current as a slow drift, much as
 mismatch does, and the x reset's kT/C. Beside them, the separation to resolve is 5% and the offset
-between two channels is 1.25% at tt (see Offset).
+between two channels is 1.22% at tt (see Offset).
 
 The noise between two channels is about forty times below the 5% separation and about ten times
 below the offset, so mismatch sets the resolution.
