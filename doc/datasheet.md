@@ -180,9 +180,9 @@ signoff/wta8.toml` (extracted core, no mismatch).
 `make offset-budget` runs one channel's schematic leaf cells with one group's mismatch on at a time, at
 tt and fast with fixed seeds (128 channels at tt, 48 at fast), and takes each group's sigma of the time
 to fb at 1 uA as an input offset in percent of 1 uA. Its sampling error is about 6% of each figure at
-tt and 11% at fast. The kit draws each device's mismatch in netlist order, so a device added anywhere
-in the leaf cells gives every group new draws: the bias block's decoupling pfet moved the figures by up
-to 20% at fast, and both tables were made again with it in place. The tables are in `doc/datasheet/offset_budget_l03.csv` and
+tt and 11% at fast. Adding the bias block's decoupling pfet, whose own mismatch the decks keep off,
+still moved the figures by up to 20% at fast, so the seeds give other draws once the netlist changes.
+Both tables were made again with it in place. The tables are in `doc/datasheet/offset_budget_l03.csv` and
 `doc/datasheet/offset_budget_l1.csv`, written by that target with the steering switches at L 0.3 and
 at L 1.
 
