@@ -538,6 +538,6 @@ row.
 | trickle at the ff cold crossing | 51.1 nA (ff, 1.98 V, -40 C, line bench), over the 35 nA that trickle_fast holds at the fast corner; the whole-circuit decks have no error there (doc/crossings.rst) |
 | warm_up | the power-up warm-up of design review R23 and R34, not built yet |
 
-A whole `.ci/run` on a clean clone took 15.6 minutes on 8 cores (`make test` 934 s, of which the spec
-rows of signoff/wta8.toml took 743 s and its four faults 110 s). The 5% row under mismatch at four
+A whole `.ci/run` on a clean clone took 15.7 minutes on 8 cores (`make test` 940 s, of which the spec
+rows of signoff/wta8.toml took 745 s and its four faults 115 s). The 5% row under mismatch at four
 corners (64 runs) accounts for most of the growth from 11 minutes.
