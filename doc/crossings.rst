@@ -138,7 +138,14 @@ lift step carries the runner-up back before it regenerates: its F output stays a
 the first chain stage's switching level, and its out_buf (the race figure) rises by at most 2.3 mV, at
 every crossing. The 5% row is set at the typical corner with vpre 1.2 V, where the margin is 10.7 mV,
 so this is a property of the low end of the vpre range rather than a missed row. A designer who runs the block at vpre 1.0 V should expect its resolution to sit
-nearer 8% than 5%.
+nearer 8% than 5%. Behind 1 pF of line at 125 C with vpre 1.0 V it can fail at 5%, though the input_step
+row holds at the fast corner (1.98 V): at ff_hot_low_supply two inputs 5% apart that step behind the
+line both latch and multi is flagged, in input_step's stepping window (zero to 1.00 uA against a steady
+0.95 uA) and where a channel steps from zero against a rival falling to 0.95 uA from 1.00 or 2.0 uA, and
+at tt, 1.8 V, 125 C the two windows with a falling rival fail the same way, because the winner's mirror
+gate g is still short of its level when the window opens (the line_charge_hot figure) and the short ramp
+makes that deficit a large share of it (extracted core, in runs that are not among the commands on this
+page; listed in signoff/pending, not mended).
 
 Blocks
 ------
@@ -342,9 +349,15 @@ ff_cold, 51.1 nA, not at the fast corner where the trickle_fast row holds it und
 bias branch's long nfets in triode carry more current cold. That is listed in signoff/pending; the
 whole-circuit decks give no error at ff_cold. At fs_hot the buffer has
 only 70 mV of V_SD at 1 uA, so it is in triode there, and a step from zero lacks 13.7 ns x I. That is
-listed in signoff/pending. input_step still gives no error at fs_hot, but its runner-up dips 9.5 mV
-under V_trip before the lift step carries it back. Its F output stays 26 mV under the first chain
-stage's level and its out_buf rises by 2.4 mV. At sf_hot, fs_cold and sf_cold input_step gives no error
+listed in signoff/pending. input_step's own windows still give no error at fs_hot, but its runner-up
+dips 9.5 mV under V_trip before the lift step carries it back. Its F output stays 26 mV under the first
+chain stage's level and its out_buf rises by 2.4 mV. Its windows never combine a step from a settled
+zero with a falling rival, and that case fails at fs, 125 C: at fs_hot a channel whose input has been
+zero since power-on and steps to 1.00 uA behind 1 pF loses to a rival falling from 2.0 to 0.95 uA,
+which is named with valid and result_valid, both latch (multi) when the rival falls from 1.00 uA, and
+with res and cap low and vpre 1.0 V the 8% pair (1.00 against 0.92 uA) loses to a rival falling from
+2.0 uA the same way (extracted core, in runs that are not among the commands on this page; listed in
+signoff/pending, not mended). At sf_hot, fs_cold and sf_cold input_step gives no error
 either, with runner-up margins of 11.5, 8.4 and 13.5 mV and decisions within 430 ns. These input_step
 figures come from the core as drawn now (``signoff sim benches/crossings.toml input_step --corner
 fs_hot,sf_hot,fs_cold,sf_cold``), and the line bench's were run again with the bias block's

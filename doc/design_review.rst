@@ -330,3 +330,9 @@ signoff/wta8.toml``. A case marked open is listed in ``signoff/pending``.
        twenty should miss. The 16 seeds of the stretch row all pass, which is a likely outcome of a
        sample that small.
      - resolution_5pct_mismatch; resolution_3pct; the offset budget in the datasheet
+   * - R37
+     - Behind 1 pF at 125 C: 5% steps both latch with vpre 1.0 V; at fs a step from zero loses to a
+       falling rival.
+     - Misleads placement
+     - None, off the locked corners; the datasheet states it.
+     - open, in ``signoff/pending``

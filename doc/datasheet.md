@@ -28,7 +28,7 @@ The core, wta8_core:
 | iin0 to iin7 | input | 0 to 2 uA, sunk | pin 0.70 to 1.02 V at zero input and at most 1.22 V at 2 uA at the four corners (1.245 V at sf cold), up to 1 pF of line |
 | pre | input | logic | high: precharge, every current steered to vdd |
 | win0 to win7 | output | logic | one-hot, held until the next precharge |
-| decided | output | logic | rises about 4 ns after the first win bit |
+| decided | output | logic | rises after the first win bit (4.3 ns at tt on the schematic, longer on the drawn core) |
 | vpre | input | 1.0 to 1.4 V | precharge level of fg, through its source impedance |
 | vdd, vss | supply | 1.62 to 1.98 V | core supply |
 
@@ -52,7 +52,7 @@ The controller, wta8_ctrl (sky130_fd_sc_hd):
 | temperature | -40 to 125 C |
 | vpre | 1.0 to 1.4 V, through 1 kohm in every bench |
 | input current | 0 to 2 uA per channel, from sources of finite output impedance (100 Mohm with 100 fF in every bench) |
-| input line | up to 1 pF on every input, held in the input_step row at every corner |
+| input line | up to 1 pF on every input, held in the input_step row at every corner. At 125 C with vpre 1.0 V two inputs 5% apart that step behind it can both latch (multi flagged), and at the fs corner at 125 C a step from zero behind it can lose to a falling rival (doc/crossings.rst) |
 | clock | 1 MHz; 2 MHz is met at tt as a stretch row |
 
 Inputs must change at the falling clock edge and then hold until valid. Each input's line must settle
