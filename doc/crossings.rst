@@ -139,13 +139,15 @@ the first chain stage's switching level, and its out_buf (the race figure) rises
 every crossing. The 5% row is set at the typical corner with vpre 1.2 V, where the margin is 10.7 mV,
 so this is a property of the low end of the vpre range rather than a missed row. A designer who runs the block at vpre 1.0 V should expect its resolution to sit
 nearer 8% than 5%. Behind 1 pF of line at 125 C with vpre 1.0 V it can fail at 5%, though the input_step
-row holds at the fast corner (1.98 V): at ff_hot_low_supply two inputs 5% apart that step behind the
-line both latch and multi is flagged, in input_step's stepping window (zero to 1.00 uA against a steady
-0.95 uA) and where a channel steps from zero against a rival falling to 0.95 uA from 1.00 or 2.0 uA, and
-at tt, 1.8 V, 125 C the two windows with a falling rival fail the same way, because the winner's mirror
-gate g is still short of its level when the window opens (the line_charge_hot figure) and the short ramp
-makes that deficit a large share of it (extracted core, in runs that are not among the commands on this
-page; listed in signoff/pending, not mended).
+row holds at the fast corner (1.98 V): the input_step deck at ff_hot_low_supply (``signoff sim
+benches/crossings.toml input_step --corner ff_hot_low_supply``, extracted core) ends with one winner and
+0 errors, but its stepping window's runner-up margin is -14.3 mV and its race figure reaches 0.73 V. In
+runs that no command of the project makes, that stepping window (zero to 1.00 uA against a steady 0.95
+uA) and windows where a channel steps from zero against a rival falling to 0.95 uA from 1.00 or 2.0 uA
+ended with both latched and multi flagged there, and the two falling-rival windows the same way at tt,
+1.8 V, 125 C, because the winner's mirror gate g is still short of its level when the window opens (the
+line_charge_hot figure) and the short ramp makes that deficit a large share of it (listed in
+signoff/pending, not mended).
 
 Blocks
 ------
@@ -347,18 +349,18 @@ figures are the nominal runs; its trickle_mismatch row also ran 16 seeds at each
 The pin stays under vdd - 0.35 V at 2 uA at the sf cold crossing, by 25 mV. The trickle is largest at
 ff_cold, 51.1 nA, not at the fast corner where the trickle_fast row holds it under 35 nA, because the
 bias branch's long nfets in triode carry more current cold. That is listed in signoff/pending; the
-whole-circuit decks give no error at ff_cold. At fs_hot the buffer has
-only 70 mV of V_SD at 1 uA, so it is in triode there, and a step from zero lacks 13.7 ns x I. That is
-listed in signoff/pending. input_step's own windows still give no error at fs_hot, but its runner-up
-dips 9.5 mV under V_trip before the lift step carries it back. Its F output stays 26 mV under the first
-chain stage's level and its out_buf rises by 2.4 mV. Its windows never combine a step from a settled
-zero with a falling rival, and that case fails at fs, 125 C: at fs_hot a channel whose input has been
-zero since power-on and steps to 1.00 uA behind 1 pF loses to a rival falling from 2.0 to 0.95 uA,
-which is named with valid and result_valid, both latch (multi) when the rival falls from 1.00 uA, and
-with res and cap low and vpre 1.0 V the 8% pair (1.00 against 0.92 uA) loses to a rival falling from
-2.0 uA the same way (extracted core, in runs that are not among the commands on this page; listed in
-signoff/pending, not mended). At sf_hot, fs_cold and sf_cold input_step gives no error
-either, with runner-up margins of 11.5, 8.4 and 13.5 mV and decisions within 430 ns. These input_step
-figures come from the core as drawn now (``signoff sim benches/crossings.toml input_step --corner
-fs_hot,sf_hot,fs_cold,sf_cold``), and the line bench's were run again with the bias block's
-decoupling pfet in place and are unchanged.
+whole-circuit decks give no error at ff_cold. At fs_hot the buffer has only 70 mV of V_SD at 1 uA, so it
+is in triode there, and a step from zero lacks 13.7 ns x I. That is listed in signoff/pending.
+input_step's own windows still give no error at fs_hot, but its runner-up dips 9.5 mV under V_trip
+before the lift step carries it back. Its F output stays 26 mV under the first chain stage's level and
+its out_buf rises by 2.4 mV. Its windows never combine a step from a settled zero with a falling rival,
+and that case fails at fs, 125 C: at fs_hot a channel whose input has been zero since power-on and steps
+to 1.00 uA behind 1 pF loses to a rival falling from 2.0 to 0.95 uA, which is named with valid and
+result_valid, and both latch (multi) when the rival falls from 1.00 uA instead; with res and cap low and
+vpre 1.0 V the 8% pair (1.00 against 0.92 uA) loses to a rival falling from 2.0 uA the same way
+(extracted core, in runs that no command of the project makes; no deck has these windows yet; listed in
+signoff/pending, not mended). At sf_hot, fs_cold and sf_cold input_step gives no error either, with
+runner-up margins of 11.5, 8.4 and 13.5 mV and decisions within 430 ns. These input_step figures come
+from the core as drawn now (``signoff sim benches/crossings.toml input_step --corner
+fs_hot,sf_hot,fs_cold,sf_cold``), and the line bench's were run again with the bias block's decoupling
+pfet in place and are unchanged.

@@ -334,5 +334,5 @@ signoff/wta8.toml``. A case marked open is listed in ``signoff/pending``.
      - Behind 1 pF at 125 C: 5% steps both latch with vpre 1.0 V; at fs a step from zero loses to a
        falling rival.
      - Misleads placement
-     - None, off the locked corners; the datasheet states it.
-     - open, in ``signoff/pending``
+     - None, off locked corners; datasheet states it.
+     - no deck; open in ``signoff/pending``

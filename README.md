@@ -349,7 +349,7 @@ the NAND's delay has little effect on the margin.
 | iin[7:0] | input | 0 to 2 uA sunk | pin 0.70 to 1.02 V at zero input and at most 1.22 V at 2 uA over the corners, up to 1 pF of line; must be stable from the falling clk edge before the window until valid |
 | pre | input | logic | high: precharge and steer to vdd |
 | win[7:0] | output | logic | one-hot, held until the next precharge |
-| decided | output | logic | rises after the first win bit (4.3 ns at tt on the schematic, longer on the drawn core) |
+| decided | output | logic | rises after the first win bit (4.3 ns at tt on the schematic in `benches/blocks/logic.sp`, longer on the drawn core) |
 
 ## Controller
 
@@ -534,9 +534,9 @@ row.
 | item | figure |
 |---|---|
 | line_charge_hot, stretch | 6.04 ns x I of charge still lacking after a step from zero at hot, against 5 ns, from the mirror's diode node; the four attempts are in doc/failures.rst |
-| line_saturation at the fs hot crossing | the buffer has 70 mV of V_SD at 1 uA (fs, 1.62 V, 125 C), under its 0.1 V; input_step's own windows hold there, but a channel stepping from zero behind 1 pF against a rival falling from 2 uA to 5% below it fails, the rival being named with valid, and with vpre 1.0 V it fails at 8% as well (doc/crossings.rst) |
+| line_saturation at the fs hot crossing | the buffer has 70 mV of V_SD at 1 uA (fs, 1.62 V, 125 C), under its 0.1 V; input_step's own windows hold there, but a channel stepping from zero behind 1 pF against a rival falling from 2 uA to 5% below it fails, the rival being named with valid, and with vpre 1.0 V it fails at 8% as well, in runs that no command of the project makes (no deck has these windows yet) (doc/crossings.rst) |
 | trickle at the ff cold crossing | 51.1 nA (ff, 1.98 V, -40 C, line bench), over the 35 nA that trickle_fast holds at the fast corner; the whole-circuit decks have no error there (doc/crossings.rst) |
-| input_step at 125 C with vpre 1.0 V | failing: at the ff hot low-supply crossing (ff, 1.62 V) and at tt, 1.8 V, two inputs 5% apart that step behind 1 pF both latch and multi is flagged; not mended (doc/crossings.rst) |
+| input_step at 125 C with vpre 1.0 V | failing in runs that no command of the project makes: at the ff hot low-supply crossing (ff, 1.62 V) and at tt, 1.8 V, two inputs 5% apart that step behind 1 pF both latch and multi is flagged; the input_step deck at that crossing has 0 errors with a runner-up margin of -14.3 mV and a race figure of 0.73 V; not mended (doc/crossings.rst) |
 | warm_up | the power-up warm-up of design review R23 and R34, not built yet |
 
 A whole `.ci/run` on a clean clone took 15.7 minutes on 8 cores (`make test` 940 s, of which the spec

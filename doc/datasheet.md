@@ -28,7 +28,7 @@ The core, wta8_core:
 | iin0 to iin7 | input | 0 to 2 uA, sunk | pin 0.70 to 1.02 V at zero input and at most 1.22 V at 2 uA at the four corners (1.245 V at sf cold), up to 1 pF of line |
 | pre | input | logic | high: precharge, every current steered to vdd |
 | win0 to win7 | output | logic | one-hot, held until the next precharge |
-| decided | output | logic | rises after the first win bit (4.3 ns at tt on the schematic, longer on the drawn core) |
+| decided | output | logic | rises after the first win bit (4.3 ns at tt on the schematic in `benches/blocks/logic.sp`, longer on the drawn core) |
 | vpre | input | 1.0 to 1.4 V | precharge level of fg, through its source impedance |
 | vdd, vss | supply | 1.62 to 1.98 V | core supply |
 
